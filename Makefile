@@ -1,0 +1,76 @@
+# ==================================================================
+# Makefile: build, simulate and sign off wakiq-polyphase
+# ==================================================================
+
+override PDK := ihp-sg13g2
+PDK_ROOT   ?= /opt/pdk
+export PDK PDK_ROOT
+
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS      := ppf_bias ppf_buffer ppf_rcpf ppf_outstage
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist
+.DELETE_ON_ERROR:
+all: netlist
+
+# ------------------------------------------------------------------
+# Leaf netlists from xschem
+# ------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem can exit 1 without a netlist when HOME has no .xschem folder,
+# so every run gets its own HOME under build/.
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) build/home/.xschem
+	@rm -f $@
+	cd $(@D) && HOME=$(CURDIR)/build/home xschem -n -s -q -x \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    --rcfile $(XSCHEMRC) -o . -N $(@F) -r $(CURDIR)/$< >$(@F).log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no .subckt $* (see $@.log)"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "error: $< uses a symbol that xschem can't find"; exit 1; }
+
+# ------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------
+
+PYTHON     ?= python3
+BENCHES    := ac noise thd startup function
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup results test lock-copy
+
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# The locked limits are copied once from the shared lock and committed,
+# never edited; signoff compares the copy on every run.
+lock-copy:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# ------------------------------------------------------------------
+# Main job: the whole filter at typical
+# ------------------------------------------------------------------
+
+results: setup netlist
+	@for bench in $(BENCHES); do \
+	    signoff sim signoff/polyphase.toml $$bench --corner tt || exit 1; \
+	done
+
+# ------------------------------------------------------------------
+# Tests: measurement code, then sign-off of every configuration
+# ------------------------------------------------------------------
+
+test: setup netlist
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending

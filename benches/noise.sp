@@ -1,0 +1,52 @@
+wakiq-polyphase noise testbench
+* ==================================================================
+* noise.sp: output noise of each port, referred by the post script
+* ==================================================================
+
+.include spice/ppf_top.spice
+.include benches/fixture.inc
+
+vdd      vdd     0  dc {vdd}
+vdrive_i drive_i 0  dc 0 ac 1
+vdrive_q drive_q 0  dc 0 ac 0
+
+* bare rppd of the first RCPF stage, fed by a noiseless current source
+xrbare   rbare   0  0  rppd w=3e-6 l=28.69e-6 b=0 m=1
+ibare    0       rbare dc 1u ac 1
+btemp    tkelvin 0  v=temper+273.15
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* gains for the referral
+ac dec 20 1e6 40e6
+let out_i = v(out_i_p) - v(out_i_n)
+let out_q = v(out_q_p) - v(out_q_n)
+wrdata ac_port1.dat out_i out_q
+alter vdrive_i acmag=0
+alter vdrive_q acmag=1
+ac dec 20 1e6 40e6
+let out_i = v(out_i_p) - v(out_i_n)
+let out_q = v(out_q_p) - v(out_q_n)
+wrdata ac_port2.dat out_i out_q
+
+* output noise, each port against its own source
+noise v(out_i_p,out_i_n) vdrive_i dec 20 1e6 40e6
+setplot previous
+wrdata noise_port1.dat onoise_spectrum
+noise v(out_q_p,out_q_n) vdrive_q dec 20 1e6 40e6
+setplot previous
+wrdata noise_port2.dat onoise_spectrum
+
+* thermal noise of the bare rppd against 4kTR at 10 MHz
+op
+let ktr = sqrt(4 * boltz * v(tkelvin) * v(rbare) / 1e-6)
+set ktr = "$&ktr"
+noise v(rbare) ibare lin 2 10e6 20e6
+setplot previous
+let rppd_noise_ratio = onoise_spectrum[0] / $ktr
+echo "rppd_noise_ratio = $&rppd_noise_ratio"
+.endc
+
+.end

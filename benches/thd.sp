@@ -1,0 +1,67 @@
+wakiq-polyphase thd testbench
+* ==================================================================
+* thd.sp: both ports in quadrature at 400 mVppd and 10 MHz
+* ==================================================================
+
+.include spice/ppf_top.spice
+.include benches/fixture.inc
+
+* Q leads I by 90 degrees, so the tone is in the passband. The tone
+* starts 1 us after power-up and the last 16 periods are analysed.
+vdd      vdd     0  dc {vdd} pwl(0 0 100n {vdd})
+vdrive_i drive_i 0  dc 0 sin(0 0.2 10e6 1u 0 0)
+vdrive_q drive_q 0  dc 0 sin(0 0.2 10e6 1u 0 90)
+
+.options method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
+* devices held above their knee
+save @n.xdut.xbuf_i.xmcp.nsg13_lv_pmos[vsat] @n.xdut.xbuf_i.xmcn.nsg13_lv_pmos[vsat] @n.xdut.xbuf_q.xmcp.nsg13_lv_pmos[vsat] @n.xdut.xbuf_q.xmcn.nsg13_lv_pmos[vsat]
+save @n.xdut.xbuf_i.xmfp.nsg13_lv_pmos[vsat] @n.xdut.xbuf_i.xmfn.nsg13_lv_pmos[vsat] @n.xdut.xbuf_q.xmfp.nsg13_lv_pmos[vsat] @n.xdut.xbuf_q.xmfn.nsg13_lv_pmos[vsat]
+save @n.xdut.xout_i.xm1.nsg13_lv_nmos[vsat] @n.xdut.xout_i.xm2.nsg13_lv_nmos[vsat] @n.xdut.xout_q.xm1.nsg13_lv_nmos[vsat] @n.xdut.xout_q.xm2.nsg13_lv_nmos[vsat]
+save @n.xdut.xout_i.xm3.nsg13_lv_nmos[vsat] @n.xdut.xout_i.xm4.nsg13_lv_nmos[vsat] @n.xdut.xout_q.xm3.nsg13_lv_nmos[vsat] @n.xdut.xout_q.xm4.nsg13_lv_nmos[vsat]
+save @n.xdut.xbias.xmn2.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmp2.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmp3.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmp4.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmn4.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn6.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmp6.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmn7.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn8.nsg13_lv_nmos[vsat]
+save v(xdut.o0) v(xdut.o90) v(xdut.o180) v(xdut.o270) v(vdd)
+tran 0.5n 5.2u 0 0.5n uic
+linearize
+let out_i = v(out_i_p) - v(out_i_n)
+let out_q = v(out_q_p) - v(out_q_n)
+wrdata thd.dat out_i out_q
+
+* margin above the knee, PSP vsat = |vds| - vdss
+let m_buffer_cs_1    = @n.xdut.xbuf_i.xmcp.nsg13_lv_pmos[vsat]
+let m_buffer_cs_2    = @n.xdut.xbuf_i.xmcn.nsg13_lv_pmos[vsat]
+let m_buffer_cs_3    = @n.xdut.xbuf_q.xmcp.nsg13_lv_pmos[vsat]
+let m_buffer_cs_4    = @n.xdut.xbuf_q.xmcn.nsg13_lv_pmos[vsat]
+let m_follower_1     = @n.xdut.xbuf_i.xmfp.nsg13_lv_pmos[vsat]
+let m_follower_2     = @n.xdut.xbuf_i.xmfn.nsg13_lv_pmos[vsat]
+let m_follower_3     = @n.xdut.xbuf_q.xmfp.nsg13_lv_pmos[vsat]
+let m_follower_4     = @n.xdut.xbuf_q.xmfn.nsg13_lv_pmos[vsat]
+let m_pair_1         = @n.xdut.xout_i.xm1.nsg13_lv_nmos[vsat]
+let m_pair_2         = @n.xdut.xout_i.xm2.nsg13_lv_nmos[vsat]
+let m_pair_3         = @n.xdut.xout_q.xm1.nsg13_lv_nmos[vsat]
+let m_pair_4         = @n.xdut.xout_q.xm2.nsg13_lv_nmos[vsat]
+let m_tail_1         = @n.xdut.xout_i.xm3.nsg13_lv_nmos[vsat]
+let m_tail_2         = @n.xdut.xout_i.xm4.nsg13_lv_nmos[vsat]
+let m_tail_3         = @n.xdut.xout_q.xm3.nsg13_lv_nmos[vsat]
+let m_tail_4         = @n.xdut.xout_q.xm4.nsg13_lv_nmos[vsat]
+let m_bias_1         = @n.xdut.xbias.xmn2.nsg13_lv_nmos[vsat]
+let m_bias_2         = @n.xdut.xbias.xmp2.nsg13_lv_pmos[vsat]
+let m_bias_3         = @n.xdut.xbias.xmp3.nsg13_lv_pmos[vsat]
+let m_bias_4         = @n.xdut.xbias.xmp4.nsg13_lv_pmos[vsat]
+let m_bias_5         = @n.xdut.xbias.xmn4.nsg13_lv_nmos[vsat]
+let m_bias_6         = @n.xdut.xbias.xmn6.nsg13_lv_nmos[vsat]
+let m_bias_7         = @n.xdut.xbias.xmp6.nsg13_lv_pmos[vsat]
+let m_bias_8         = @n.xdut.xbias.xmn7.nsg13_lv_nmos[vsat]
+let m_bias_9         = @n.xdut.xbias.xmn8.nsg13_lv_nmos[vsat]
+let rcpf_cm   = (v(xdut.o0) + v(xdut.o90) + v(xdut.o180) + v(xdut.o270)) / 4
+let output_cm = (v(out_i_p) + v(out_i_n) + v(out_q_p) + v(out_q_n)) / 4
+let supply    = v(vdd)
+wrdata headroom.dat m_buffer_cs_1 m_buffer_cs_2 m_buffer_cs_3 m_buffer_cs_4 m_follower_1 m_follower_2 m_follower_3 m_follower_4 m_pair_1 m_pair_2 m_pair_3 m_pair_4 m_tail_1 m_tail_2 m_tail_3 m_tail_4 m_bias_1 m_bias_2 m_bias_3 m_bias_4 m_bias_5 m_bias_6 m_bias_7 m_bias_8 m_bias_9 rcpf_cm output_cm supply
+
+.endc
+
+.end

@@ -1,0 +1,86 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+ ppf_outstage.sch  degenerated NMOS output stage, polyphase filter
+------------------------------------------------------------} -200 -460 0 0 0.3 0.3 {}
+C {iopin.sym} -200 -360 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 -330 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 -300 0 0 {name=p3 lab=in_p}
+C {iopin.sym} -200 -270 0 0 {name=p4 lab=in_n}
+C {iopin.sym} -200 -240 0 0 {name=p5 lab=out_p}
+C {iopin.sym} -200 -210 0 0 {name=p6 lab=out_n}
+C {iopin.sym} -200 -180 0 0 {name=p7 lab=ntail}
+
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=2e-6 l=11.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RL 1.5 k: 0.30 V drop at 200 uA, sets gain with Rs} 20 -215 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=out_n}
+C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R2 w=2e-6 l=11.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RL 1.5 k: as R1, 0.3 % mismatch at 2 um width} 420 -215 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 -230 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 400 -170 0 0 {name=l4 lab=out_p}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.15u w=70u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 70/0.15: gm/I 18.5 tt, 15.2 at 125 C; short L for Vds room} 30 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=out_n}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=in_p}
+C {lab_pin.sym} 20 30 0 0 {name=l7 lab=src_p}
+C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.15u w=70u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 70/0.15: as M1} 430 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=out_p}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=in_n}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=src_n}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
+
+C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=R3 w=2e-6 l=14.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rs 1.95 k: gm Rs/2 of 3.05 at ff and ss, 125 C} 220 85 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 70 0 0 {name=l13 lab=src_p}
+C {lab_pin.sym} 200 130 0 0 {name=l14 lab=src_n}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.5u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 64/0.5: 8 ntail units, 200 uA, knee under 0.2 V at slow_hot} 30 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 170 0 0 {name=l15 lab=src_p}
+C {lab_pin.sym} -20 200 0 0 {name=l16 lab=ntail}
+C {lab_pin.sym} 20 230 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4 l=0.5u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 64/0.5: as M3} 430 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 170 0 0 {name=l19 lab=src_n}
+C {lab_pin.sym} 380 200 0 0 {name=l20 lab=ntail}
+C {lab_pin.sym} 420 230 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 420 200 0 0 {name=l22 lab=vss}
+
+T {wire loads} 700 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 700 -200 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+T {5 fF: route to next block} 710 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 -230 0 0 {name=l23 lab=out_p}
+C {lab_pin.sym} 700 -170 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+T {5 fF: as C1} 810 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 -230 0 0 {name=l25 lab=out_n}
+C {lab_pin.sym} 800 -170 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 -50 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+T {3 fF: RCPF to gates} 710 -100 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 -80 0 0 {name=l27 lab=in_p}
+C {lab_pin.sym} 700 -20 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 -50 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+T {3 fF: as C3} 810 -100 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 -80 0 0 {name=l29 lab=in_n}
+C {lab_pin.sym} 800 -20 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+T {3 fF: source, Rs and tail} 710 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 70 0 0 {name=l31 lab=src_p}
+C {lab_pin.sym} 700 130 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+T {3 fF: as C5} 810 50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 70 0 0 {name=l33 lab=src_n}
+C {lab_pin.sym} 800 130 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 250 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+T {2 fF: tail gate strap} 710 200 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 220 0 0 {name=l35 lab=ntail}
+C {lab_pin.sym} 700 280 0 0 {name=l36 lab=vss}
