@@ -26,14 +26,14 @@ C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RB w=1u l=37u model=rppd body=vss spicepr
 T {Rb 9.6 k sets 12.5 uA, 120 mV} 840 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=rb}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W/L 20/2: core mirror, small pg load for a fast start} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=1.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 40/1.5: core mirror, low Vsg leaves the cascode room at 1.08 V} 1240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 30 0 0 {name=l11 lab=pg}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=pg}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W/L 20/2: core mirror, small pg load for a fast start} 1640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=1.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 40/1.5: core mirror, low Vsg leaves the cascode room at 1.08 V} 1640 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 30 0 0 {name=l15 lab=ngc}
 C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=pg}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=vdd}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 820 270 0 0 {name=l27 lab=pg}
 C {lab_pin.sym} 780 300 0 0 {name=l28 lab=start}
 C {lab_pin.sym} 820 330 0 0 {name=l29 lab=ng}
 C {lab_pin.sym} 820 300 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP3 l=2u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP3 l=1.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {3 x core into the Vgs/R node, L as mirror} 1240 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 330 0 0 {name=l31 lab=vgs_ref}
 C {lab_pin.sym} 1180 300 0 0 {name=l32 lab=pg}
@@ -72,7 +72,7 @@ C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RV w=0.5u l=24u model=rppd body=vss spice
 T {Vgs/R current, 22 uA: CTAT part of ntail} 40 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 0 {name=l39 lab=vgs_ref}
 C {lab_pin.sym} 0 630 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP4 l=2u w=65u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP4 l=1.5u w=130u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {3.25 x core into ntail: leaves 0.25 x core PTAT in it} 440 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 630 0 0 {name=l41 lab=ntail}
 C {lab_pin.sym} 380 600 0 0 {name=l42 lab=pg}
@@ -157,8 +157,8 @@ C {lab_pin.sym} 1400 1630 0 0 {name=l94 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=C908 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 1720 0 0 {name=l95 lab=vg_buf}
 C {lab_pin.sym} 0 1780 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN1C l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode bias diode, W/L 20/1 as MN2C} 2040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN1C l=1u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode bias diode, 1.25 x MN2C: splits the room between MN2 and MN2C} 2040 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -30 0 0 {name=l200 lab=ngc}
 C {lab_pin.sym} 1980 0 0 0 {name=l201 lab=ngc}
 C {lab_pin.sym} 2020 30 0 0 {name=l202 lab=ng}
