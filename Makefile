@@ -39,7 +39,7 @@ PYTHON     ?= python3
 BENCHES    := ac noise thd startup function
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup results test lock-copy
+.PHONY: setup results test lock-copy crossings
 
 setup: build/setup.done
 
@@ -58,9 +58,9 @@ lock-copy:
 # ------------------------------------------------------------------
 
 results: setup netlist
-	@for bench in $(BENCHES); do \
-	    signoff sim signoff/polyphase.toml $$bench --corner tt || exit 1; \
-	done
+	@status=0; for bench in $(BENCHES); do \
+	    signoff sim signoff/polyphase.toml $$bench --corner tt || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------
 # Tests: measurement code, then sign-off of every configuration
@@ -74,3 +74,12 @@ test: setup netlist
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------
+# Crossings, outside CI; results are recorded in doc/operating_points.rst
+# ------------------------------------------------------------------
+
+crossings: setup netlist
+	@for bench in ac thd startup; do \
+	    signoff sim sweeps/crossings.toml $$bench; \
+	done

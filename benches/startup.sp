@@ -10,6 +10,10 @@ vdd      vdd     0  dc {vdd} pwl(0 0 100n {vdd})
 vdrive_i drive_i 0  dc 0
 vdrive_q drive_q 0  dc 0
 
+* rppd reference bar, for the tail current times the sheet resistance
+xrref    rref    0  0  rppd w=2e-6 l=20e-6 b=0 m=1
+iref     0       rref dc 1u
+
 * Zero-current state of the beta-multiplier core. Every node is at 0 V
 * in the first two runs, and the third run holds pg at the supply.
 .param ic_pg = 0
@@ -20,7 +24,7 @@ vdrive_q drive_q 0  dc 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vdd) v(xdut.xbias.rb) v(xdut.pbias) v(xdut.ntail) v(xdut.vg_buf)
+save v(vdd) i(vdd) v(xdut.xbias.rb) v(xdut.pbias) v(xdut.ntail) v(xdut.vg_buf) v(xdut.ph0) v(rref)
 
 * running values, from the operating point at full supply
 op
@@ -29,6 +33,20 @@ let pbias_sg  = v(vdd) - v(xdut.pbias)
 let ntail     = v(xdut.ntail)
 let vg_buf_sg = v(vdd) - v(xdut.vg_buf)
 wrdata startup_op.dat core pbias_sg ntail vg_buf_sg
+
+* operating currents for the datasheet
+let i_supply_ua   = -1e6 * i(vdd)
+let i_follower_ua = 1e6 * @n.xdut.xbuf_i.xmcp.nsg13_lv_pmos[ids]
+let i_tail_ua     = 1e6 * @n.xdut.xout_i.xm3.nsg13_lv_nmos[ids]
+let i_core_ua     = 1e6 * @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+let v_cs          = v(vdd) - v(xdut.ph0)
+let tail_ir_v     = @n.xdut.xout_i.xm3.nsg13_lv_nmos[ids] * v(rref) / 1e-6
+echo "i_supply_ua = $&i_supply_ua"
+echo "i_follower_ua = $&i_follower_ua"
+echo "i_tail_ua = $&i_tail_ua"
+echo "i_core_ua = $&i_core_ua"
+echo "v_cs_v = $&v_cs"
+echo "tail_ir_v = $&tail_ir_v"
 let vdd_running = v(vdd)
 set vdd_running = "$&vdd_running"
 

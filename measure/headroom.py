@@ -48,17 +48,20 @@ def measure(argv):
         raise MeasureError(f"{table.path}: no margin columns for {', '.join(missing)}")
 
     figures = []
+    devices = []
     least = {}
     for group, columns in groups.items():
-        least[group] = 1000 * min(float(np.min(column[window])) for column in columns)
+        margins = [1000 * float(np.min(column[window])) for column in columns]
+        least[group] = min(margins)
         figures.append((f"headroom_{group}_mv", least[group]))
+        devices += [(f"headroom_{group}_{index + 1}_mv", margin) for index, margin in enumerate(margins)]
     figures.insert(0, ("headroom_mv", min(least[group] for group in RULED)))
 
     supply = float(np.mean(table.real("supply")[window]))
     figures += [
         ("rcpf_cm_v", float(np.mean(table.real("rcpf_cm")[window]))),
         ("load_drop_v", supply - float(np.mean(table.real("output_cm")[window]))),
-    ]
+    ] + devices
     datafile.print_figures(figures)
     return 0
 

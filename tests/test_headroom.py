@@ -54,7 +54,10 @@ def test_least_margin_of_each_ruled_group(tmp_path, capsys, group):
     write_record(tmp_path, {(group, 1 if group != "bias" else 2): 0.08})
     code, figures, _ = run(capsys, tmp_path)
     assert code == 0
+    index = 2 if group != "bias" else 3
     assert figures[f"headroom_{group}_mv"] == pytest.approx(60.0, abs=0.5)
+    assert figures[f"headroom_{group}_{index}_mv"] == pytest.approx(60.0, abs=0.5)
+    assert figures[f"headroom_{group}_1_mv"] == pytest.approx(280.0, abs=0.5)
     assert figures["headroom_mv"] == pytest.approx(60.0, abs=0.5)
 
 

@@ -1,0 +1,102 @@
+============
+Design notes
+============
+
+Each design failure met on the way to the first cut is noted here with its cause and its fix. Figures are from the schematic netlists, in the run named in each note.
+
+1. Bias
+=======
+
+1.1 pbias copy 23 % high
+------------------------
+
+The first core ran its NMOS devices in weak inversion at L = 1 um, and the copy that sets pbias sat at a drain voltage far from the diode's, so DIBL raised it by 23 %. The core NMOS devices moved to long channels and the pbias copy (MN6) takes 0.9 of the core current, which leaves the followers within 2 % of 250 uA at typical (block bench of ppf_bias alone).
+
+1.2 Core current follows the supply
+-----------------------------------
+
+The 50 us supply ramp of the startup bench read 2.6 us at typical, against 2 us. The core started at once, but its current rose 4 % between 1.08 and 1.2 V, so it only came within 2 % of its running value late in the ramp. A DC sweep with the drain of MN2 held by an ideal source showed that the drain voltage of MN2, which follows vdd, was the cause. K was raised from 4 to 8 at L = 8 um, and MN2 got a cascode (MN2C) biased by a diode (MN1C) stacked on MN1, so its drain sits near ng at any supply. The core now moves 1.1 % from 1.08 to 1.2 V at typical (scratch DC sweep of ppf_bias alone), and the start-up row reads 1.27 us at worst (signoff run, slow_hot).
+
+1.3 Start-up sense drew current from the core
+---------------------------------------------
+
+At fast_cold the start sense MS1 stayed on in normal running, because pg - ng rises with the supply, and drew 0.5 uA out of the core's diode node. This added 4 % of supply sensitivity at 1.32 V. MS1 became a 0.5/10 um device and MS2, which clears the start node, was made 20 times stronger.
+
+1.4 ntail times rppd rose 30 % at slow_hot
+------------------------------------------
+
+ntail was the core current plus Vgs/R from a 2/1 um diode (MN3). That diode ran in strong inversion at a current that itself rose with temperature, so its Vgs rose with temperature too, and the blend was PTAT (0.80 to 1.41 of typical over the corners and crossings). MN3 is now 20/1 um, in weak inversion where Vgs falls with temperature, and ntail is 0.25 of the core current plus Vgs/R. The startup bench prints the product of an output tail's current and a 2 x 20 um rppd bar (tail_ir_v). Against typical it reads -15 % at slow_cold, +3 % at slow_hot and +1 % at fast_cold (signoff run), and -12 % to +9 % at the crossings (``make crossings``). The 10 % goal is still missed at the cold slow corners, where the tails' drains sit lowest and their L of 0.5 um lets the current drop. This stands in signoff/pending.
+
+1.5 vg_buf settled in 3.2 us at slow_cold
+-----------------------------------------
+
+After power-up the four coupling networks of the buffers discharge through their 80 kohm bias resistors into vg_buf. With rhigh at its cold, worst-case value this took several microseconds. The current flowed through the replica follower and changed the current in RC, which sets V_cs, so vg_buf moved by 30 mV. The replica follower now runs at a quarter of a buffer follower's current, and V_cs is made by 100 uA through 2.7 kohm, so the same disturbance moves vg_buf by a few millivolts.
+
+1.6 V_cs followed the supply
+----------------------------
+
+With the 50 us ramp at slow_cold, V_cs still rose 5 % over the last 90 mV of the ramp, because MN7, the 100 uA copy of ntail at L = 0.5 um, sees the full supply on its drain. MN7 got a cascode (MN7C) on ngc, and V_cs now moves 5 mV over the same range (scratch DC sweep of ppf_bias alone).
+
+1.7 Cascode in triode at slow_hot
+---------------------------------
+
+MN2C, the core cascode, was 43 mV into triode at slow_hot, because the core's PMOS diode drops more at 125 C and leaves less room between pg and Rb. The PMOS mirrors became 40/1.5 um, which lowers their Vsg, and MN1C was sized 1.25 times MN2C to share the room. MN2 and MN2C now keep 54 mV and 68 mV at slow_hot (thd bench, signoff run). Longer PMOS mirrors (L = 4 um) were tried first, but their 9 pF on pg slowed the core's start to 1.4 us at typical.
+
+2. Buffer
+=========
+
+2.1 Current-source knee margin 20 to 32 mV
+------------------------------------------
+
+The buffer's current source, 400/0.5 um at 250 uA with V_cs of 0.25 V, kept only 20 to 32 mV above its knee at the peak of a full-scale tone at typical. The source was widened to 900/0.5 um, with the pbias reference scaled with it, and V_cs was raised to about 0.28 V. The least margin is now 65 mV at slow_hot and 72 mV at typical (thd bench, signoff run).
+
+2.2 Gain near the bottom of its window
+--------------------------------------
+
+At 250 uA the follower reaches gm/I of about 22, and the RCPF's input is about 1.3 kohm at 14 MHz, so the follower reads -1.5 dB at 14 MHz. This is at the edge of its -1.5 to -0.3 dB window. The RCPF with R rising from 2.5 to 5 kohm carries the gain instead, and the whole passband sits at +0.28 to +1.42 dB.
+
+3. Output stage
+===============
+
+3.1 Gain 1.3 dB low
+-------------------
+
+With RL sized from 2 RL / Rs, the first cut gave -0.53 dB. The bulk of each pair device is on vss, so gmb adds to the degeneration and the gain is about 2 RL / (n Rs) with n near 1.2. RL was raised by 16 %.
+
+3.2 THD at the hot crossing
+---------------------------
+
+At ff, 125 C and 1.08 V the pair went into triode at the tone's peak with L = 0.3 or 0.5 um, and THD was -37 dBc. L = 0.15 um holds gm/I at 125 C and raises Vgs, which gives -53.4 dBc there now (``make crossings``). The pair is still 14 mV into triode at that crossing, which stands in signoff/pending.
+
+3.3 Tails without room at the slow corners
+------------------------------------------
+
+The 16/1 um tails at 200 uA ran in strong inversion with a knee of 0.31 to 0.34 V at 125 C, and kept 7 to 22 mV at slow_hot once V_cs was raised for the buffer. The tail unit became 8/0.5 um (the tails 64/0.5 um), which gives 76 mV at slow_hot.
+
+4. Benches and measurement
+==========================
+
+4.1 Noise spectra not written
+-----------------------------
+
+After ``noise`` the current plot holds the integrated noise, so ``wrdata`` of onoise_spectrum failed. Each noise analysis is followed by ``setplot previous``. A one-point ``lin`` sweep gives no spectrum plot at all, so the bare-rppd check uses two points.
+
+4.2 Control variables lost between plots
+----------------------------------------
+
+``alterparam ic_pg = $&vdd_running`` failed once the transient's plot was current, because the vector belonged to the operating point's plot. The value is kept in a string variable with ``set`` right after ``op``.
+
+4.3 Device margins lost by linearize
+------------------------------------
+
+``linearize`` with named vectors makes a plot of those vectors alone, so the device margins saved in the thd bench were gone. The bench linearizes every saved vector.
+
+4.4 Phase check hid the exchanged Q buffer
+------------------------------------------
+
+The superposition script first exited non-zero when out_q did not lead out_i. Exchanging the Q buffer's outputs also reverses the output order, so the fault voided the ac run and signoff could not count it as caught by the image-rejection row. The scripts now print the phase and a warning, and the own rows output_order and function_order fail it.
+
+4.5 Wrong kit in the netlister
+------------------------------
+
+The machine's environment sets PDK to another kit, so xschem read that kit's xschemrc and wrote netlists whose devices were all missing, and make kept the broken file. The Makefile forces PDK to ihp-sg13g2, deletes a failed target, and rejects a netlist that names a missing symbol.

@@ -1,0 +1,88 @@
+=============
+Design review
+=============
+
+1. First review of the plan
+===========================
+
+The plan was reviewed before any design work by working concrete cases through it at the worst corner. The findings, the fixes made to the plan and the test or run that covers each one are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a fixed follower gate bias, the constant-gm current rises about 1.8 times at the hot crossings, and the followers' current sources and the output tails run out of headroom at slow_hot.
+     - serious
+     - vg_buf comes from a replica follower, so the current sources see a fixed V_cs. The tail current is a blend whose product with rppd is nearly constant.
+     - The thd bench prints the least margin above the knee (PSP vsat) of every current source, tail, pair and bias device over the last 16 periods of a full-scale quadrature tone. The own row headroom holds it to 50 mV at the four corners in CI. The crossings run by ``make crossings`` (doc/operating_points.rst) still miss at the two hot crossings.
+   * - R2
+     - An output pair with gm Rs of 2 reaches -40 dBc at slow_cold, and more degeneration with a rising current puts the pair in triode at slow_hot.
+     - serious
+     - The pair runs near weak inversion with gm Rs (per side) of at least 3 at its lowest-gm corner, and the gain is set by RL over Rs.
+     - thd row at the four corners in CI, and the crossings outside CI.
+   * - R3
+     - Noise referred to the coherent passband gain reads 6 dB low against the way .noise refers it.
+     - serious
+     - noise_nv is onoise of port k over abs(Tkk), the worse port. The coherent referral is printed beside it.
+     - noise bench. A pytest case on an RC section checks the referral against 4kTR, and the own row rppd_noise checks a bare rppd against 4kTR.
+   * - R4
+     - A bias that never starts reads as settled, and the function bench passes on a dead circuit.
+     - serious
+     - The start-up time is taken against the running values from the deck's operating point and reads the run length when a signal never settles. irr_db is printed only when the wanted tone is within 6 dB of the passband gain.
+     - Fault startup_open (the start-up device's drain left open) fails the startup row. pytest cases for a dead circuit and for a signal that never settles.
+   * - R5
+     - At typical, 10 MHz lies 1.6 % above the middle notch, so the model's figure is ill-conditioned against small RC errors.
+     - serious
+     - The model's RC products are fitted from the RCPF block's own notches to 0.1 %, with trapezoidal integration at 0.5 ns or less.
+     - Not built yet. The model stands in signoff/pending.
+   * - R6
+     - A fault planted in the RCPF schematic stops reaching the benches once the core is drawn.
+     - moderate
+     - Both circuit faults sit in netlists that stay simulated: the start-up device in ppf_bias, and the Q buffer's outputs exchanged in ppf_top.
+     - Faults startup_open and q_buffer_exchanged, both caught.
+   * - R7
+     - The image-rejection budget mixed rows and summing rules.
+     - moderate
+     - One column per row, systematic terms linear and random terms RSS at 3 sigma.
+     - The ac bench's 30 mismatch samples (worst 59.5 dB at 10 MHz). The comparison with a nodal Monte Carlo of the RCPF comes with the datasheet, which is not built yet.
+
+2. Second review of the plan
+============================
+
+A second review worked four more cases through the plan by reading alone. Each was checked here with the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The start-up figure timed only the core current, so a slow or dead second loop, or a slow bias node, would pass.
+     - serious
+     - startup_us is the latest time at which the core current, pbias, ntail and vg_buf have all settled. The Vgs/R part of ntail is fed from mirrored core current, so the bias has one self-biased loop only, and the third start holds that loop at zero current.
+     - startup bench and its pytest cases. The first runs of this bench found vg_buf settling in 3.2 us at slow_cold, which was fixed (doc/design_notes.rst).
+   * - S2
+     - A reversed Q output changes no magnitude, so every row passed.
+     - serious
+     - The wanted order is stated (out_q leads out_i). The ac and function post scripts print the phase of P2 over P1 and warn outside 90 +- 30 degrees, and the own rows output_order and function_order hold it to 80 to 100 degrees. The scripts do not exit non-zero here, because a voided run would hide the rejection figures.
+     - Rows output_order and function_order at every corner. pytest cases with out_q negated.
+   * - S3
+     - Gain, degeneration and a 0.3 V load drop leave the output pair without headroom at ff, 125 C and 1.08 V.
+     - serious
+     - The RCPF carries the gain (lowest pole first, R rising from 2.5 to 5 kohm, -0.5 to +0.1 dB), the output stage is set near 0 dB with gm Rs of at least 3, and the tails use a wider unit at L = 0.5 um.
+     - The crossing ff, 125 C, 1.08 V was run in ``make crossings``. THD is -53.4 dBc there, but the pair is 14 mV into triode at the tone's peak, so the case is still open and stands in signoff/pending.
+   * - S4
+     - A model with one RC product per stage gives identical phases and cannot follow the extracted core's asymmetry within 3 dB.
+     - serious
+     - The model will carry separate R and C values for each phase and the phase-to-phase capacitances, fitted to the extracted block's complex T11, T12, T21 and T22 at the same corner.
+     - Not built yet. The rule stands in the model's row of signoff/pending.
