@@ -9,11 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "measure"))
-
 import datafile
 from datafile import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CASES   = ROOT / "tests" / "cases"
 HEADER  = " frequency       out_i           out_i           out_q           out_q\n"

@@ -2,30 +2,19 @@
 # test_function_irr.py: transient image rejection at 10 MHz
 # ------------------------------------------------------------------
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "measure"))
-
 import datafile
 import function_irr
+from measured import run_main
 
 FREQUENCY = 10e6
 SOURCE    = 0.02
 
 
 def run(capsys, folder, *options):
-    code = function_irr.main([str(folder), *options])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    return run_main(function_irr.main, capsys, folder, *options)
 
 
 def factor(amplitude_pct, phase_deg):

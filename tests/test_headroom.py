@@ -2,30 +2,19 @@
 # test_headroom.py: margin above the knee at full-scale signal
 # ------------------------------------------------------------------
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "measure"))
-
 import datafile
 import headroom
+from measured import run_main
 
 FREQUENCY = 10e6
 GROUPS    = {"buffer_cs": 2, "follower": 1, "pair": 2, "tail": 2, "bias": 3}
 
 
-def run(capsys, folder):
-    code = headroom.main([str(folder)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+def run(capsys, folder, *options):
+    return run_main(headroom.main, capsys, folder, *options)
 
 
 # Every margin swings 20 mV about its level at the tone frequency. The

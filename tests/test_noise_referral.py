@@ -3,16 +3,15 @@
 # ------------------------------------------------------------------
 
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "measure"))
-
 import datafile
 import noise_referral
+from measured import run_main
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CASES = ROOT / "tests" / "cases"
 
@@ -25,14 +24,8 @@ DIRECT   = 10.30
 COHERENT = 5.15
 
 
-def run(capsys, folder):
-    code = noise_referral.main([str(folder)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+def run(capsys, folder, *options):
+    return run_main(noise_referral.main, capsys, folder, *options)
 
 
 def copy_case(tmp_path):

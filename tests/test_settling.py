@@ -2,17 +2,12 @@
 # test_settling.py: bias start-up time and supply power
 # ------------------------------------------------------------------
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "measure"))
-
 import datafile
 import settling
+from measured import run_main
 
 STEP   = 1e-9
 LENGTH = 5e-6
@@ -21,14 +16,8 @@ TIME   = STEP * np.arange(int(round(LENGTH / STEP)) + 1)
 OP     = {"vbias": 0.6, "ibias": 1e-4, "vneg": -0.3}
 
 
-def run(capsys, folder):
-    code = settling.main([str(folder)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+def run(capsys, folder, *options):
+    return run_main(settling.main, capsys, folder, *options)
 
 
 def write_op(folder, values=OP):

@@ -11,24 +11,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "measure"))
-
 import datafile
 import superposition
+from measured import run_main
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CASES = ROOT / "tests" / "cases"
 POLES = (5.97e6, 9.84e6, 16.23e6)
 
 
-def run(capsys, folder):
-    code = superposition.main([str(folder)])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+def run(capsys, folder, *options):
+    return run_main(superposition.main, capsys, folder, *options)
 
 
 # ------------------------------------------------------------------

@@ -2,29 +2,18 @@
 # test_thd.py: harmonic distortion of both outputs
 # ------------------------------------------------------------------
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "measure"))
-
 import datafile
 import thd
+from measured import run_main
 
 AMPLITUDE = 0.2
 
 
 def run(capsys, folder, *options):
-    code = thd.main([str(folder), *options])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    return run_main(thd.main, capsys, folder, *options)
 
 
 def tone(time, frequency, harmonics, phase=0.0):
