@@ -13,7 +13,17 @@ vdrive_q drive_q 0  dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
+save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(xdut.ph0) v(xdut.ph180)
+
+* buffer gain and coupling corner, port 1 driven
+ac dec 20 1e4 20e6
+let buffer_db = db(v(xdut.ph0) - v(xdut.ph180))
+meas ac buffer_7m_db find buffer_db at=7e6
+meas ac buffer_14m_db find buffer_db at=14e6
+let corner_level = buffer_7m_db - 3
+meas ac hp_corner_hz when buffer_db=$&corner_level
+let hp_corner_mhz = hp_corner_hz / 1e6
+echo "hp_corner_mhz = $&hp_corner_mhz"
 
 * port 1 driven: T11, T21
 ac dec 100 1e6 41e6

@@ -39,7 +39,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=pg}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MS1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {start sense, W/L 0.5/10: draws under 0.1 uA from pg at ff} 40 340 0 0 0.2 0.2 {}
+T {start sense, W/L 0.5/10: weak, so little current leaves pg while running} 40 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=start}
 C {lab_pin.sym} -20 300 0 0 {name=l20 lab=ng}
 C {lab_pin.sym} 20 270 0 0 {name=l21 lab=pg}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1180 600 0 0 {name=l50 lab=ntail}
 C {lab_pin.sym} 1220 630 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MN6 l=8u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.9 x core, so pbias lands at 12.5 uA} 1640 640 0 0 0.2 0.2 {}
+T {0.9 x core into the pbias diode: the buffers land near 250 uA with their DIBL} 1640 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 570 0 0 {name=l53 lab=pbias}
 C {lab_pin.sym} 1580 600 0 0 {name=l54 lab=ng}
 C {lab_pin.sym} 1620 630 0 0 {name=l55 lab=vss}

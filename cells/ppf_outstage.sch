@@ -16,7 +16,7 @@ C {iopin.sym} -200 -210 0 0 {name=p6 lab=out_n}
 C {iopin.sym} -200 -180 0 0 {name=p7 lab=ntail}
 
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=2e-6 l=11.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RL 1.5 k: 0.30 V drop at 200 uA, sets gain with Rs} 20 -215 0 0 0.2 0.2 {}
+T {RL 1.5 k: 0.34 V drop at 218 uA, sets gain with Rs} 20 -215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=out_n}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R2 w=2e-6 l=11.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -38,12 +38,12 @@ C {lab_pin.sym} 420 30 0 0 {name=l11 lab=src_n}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
 
 C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=R3 w=2e-6 l=14.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Rs 1.95 k: gm Rs/2 of 3.05 at ff and ss, 125 C} 220 85 0 0 0.2 0.2 {}
+T {Rs 1.95 k: gm Rs/2 about 3 at the hot corners} 220 85 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 70 0 0 {name=l13 lab=src_p}
 C {lab_pin.sym} 200 130 0 0 {name=l14 lab=src_n}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.5u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 64/0.5: 8 ntail units, 200 uA, knee under 0.2 V at slow_hot} 30 240 0 0 0.2 0.2 {}
+T {W/L 64/0.5: 8 ntail units, 200 uA, 76 mV above its knee at slow_hot} 30 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 0 {name=l15 lab=src_p}
 C {lab_pin.sym} -20 200 0 0 {name=l16 lab=ntail}
 C {lab_pin.sym} 20 230 0 0 {name=l17 lab=vss}
