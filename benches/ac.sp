@@ -20,7 +20,8 @@ ac dec 20 1e4 20e6
 let buffer_db = db(v(xdut.ph0) - v(xdut.ph180))
 meas ac buffer_7m_db find buffer_db at=7e6
 meas ac buffer_14m_db find buffer_db at=14e6
-let corner_level = buffer_7m_db - 3
+meas ac buffer_peak_db max buffer_db
+let corner_level = buffer_peak_db - 3
 meas ac hp_corner_hz when buffer_db=$&corner_level
 let hp_corner_mhz = hp_corner_hz / 1e6
 echo "hp_corner_mhz = $&hp_corner_mhz"

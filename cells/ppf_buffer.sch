@@ -14,7 +14,7 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=out_n}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=pbias}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vg_buf}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cp model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-T {8 pF: high-pass 0.17 MHz with 80 k at typical} 40 40 0 0 0.2 0.2 {}
+T {8 pF: high-pass 0.19 MHz with 80 k at typical} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate_p}
 C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=Rp w=0.5u l=29.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 1220 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l12 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cn model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-T {8 pF: high-pass 0.17 MHz with 80 k at typical} 1640 40 0 0 0.2 0.2 {}
+T {8 pF: high-pass 0.19 MHz with 80 k at typical} 1640 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -30 0 0 {name=l13 lab=in_n}
 C {lab_pin.sym} 1600 30 0 0 {name=l14 lab=gate_n}
 C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=Rn w=0.5u l=29.4u model=rhigh body=vss spiceprefix=X b=0 m=1}

@@ -43,7 +43,7 @@ All figures below come from `signoff run signoff/polyphase.toml` (run by `make t
 | Model against transistors at 10 MHz | at most 3 dB | not built | | | | model |
 | Least margin above the knee at full scale (own row) | at least 50 mV | 71.8 | 71.6 | 53.8 | 79.0 | thd |
 | Phase of out_q against out_i (own row) | 80 to 100 deg | 90 | 90 | 90 | 90 | ac |
-| Input high-pass corner (own row) | at most 0.5 MHz | 0.17 | 0.11 | 0.16 | 0.23 | ac |
+| Input high-pass corner (own row) | at most 0.5 MHz | 0.19 | 0.12 | 0.18 | 0.24 | ac |
 | Core current at the operating point (own row) | at least 4 uA | 12.9 | 8.0 | 16.3 | 11.6 | startup |
 
 Rows marked own are the project's checks of its own design rules, beside the specification's rows. The stretch rows read 44.96 dB over the band at typical (at least 40 dB, on the schematic core, not yet extracted) and 44.97 dB at slow_hot (at least 35 dB). The noise bench also prints the coherent referral to the passband gain, 17.2 nV/rtHz at typical. Both planted faults are caught: the start-up device left open fails the start-up row, and the Q buffer's outputs exchanged at the RCPF fail the band image-rejection row.
@@ -57,7 +57,7 @@ The typical figures are compared below with the budgets of the architecture ("wa
 | Supply current | 2.0 mA | 2.12 mA | The bias draws more than planned, because the replica follower runs at a quarter of the follower's current and V_cs comes from 100 uA through 2.7 kohm, both to settle vg_buf within the start-up limit. |
 | Follower current | 250 uA | 245 uA | |
 | Buffer gain, 7 to 14 MHz | -1.5 to -0.3 dB | -1.16 to -1.50 dB | The follower reaches gm/I of about 22 at 250 uA against the RCPF's input of about 1.3 kohm at 14 MHz. It reads -1.69 dB at 14 MHz at slow_cold. The RCPF, with R rising from 2.5 to 5 kohm, keeps the whole passband above 0 dB. |
-| Input high-pass corner | at most 0.5 MHz | 0.17 MHz (0.11 to 0.23 MHz over corners) | |
+| Input high-pass corner, 3 dB under the buffer's peak | at most 0.5 MHz | 0.19 MHz (0.12 to 0.24 MHz over corners) | |
 | Output-stage tail, each side | 200 uA | 218 uA | The tails run at L = 0.5 um, and their drains sit higher than the bias diode's. |
 | Noise at 10 MHz | about 30 nV/rtHz | 34.4 nV/rtHz | The output stage's Rs, tails and loads dominate, because gm Rs must stay at least 3 at the hot corners. |
 | Passband gain | 0 dB, spread within 1.5 dB | 0.28 to 1.42 dB over corners | |
