@@ -25,7 +25,7 @@ At fast_cold the start sense MS1 stayed on in normal running, because pg - ng ri
 1.4 ntail times rppd rose 30 % at slow_hot
 ------------------------------------------
 
-ntail was the core current plus Vgs/R from a 2/1 um diode (MN3). That diode ran in strong inversion at a current that itself rose with temperature, so its Vgs rose with temperature too, and the blend was PTAT (0.80 to 1.41 of typical over the corners and crossings). MN3 is now 20/1 um, in weak inversion where Vgs falls with temperature, and ntail is 0.25 of the core current plus Vgs/R. The startup bench prints the product of an output tail's current and a 2 x 20 um rppd bar (tail_ir_v). Against typical it reads -15 % at slow_cold, +3 % at slow_hot and +1 % at fast_cold (signoff run), and -12 % to +9 % at the crossings (``make crossings``). The 10 % goal is still missed at the cold slow corners, where the tails' drains sit lowest and their L of 0.5 um lets the current drop. This stands in signoff/pending.
+ntail was the core current plus Vgs/R from a 2/1 um diode (MN3). That diode ran in strong inversion at a current that itself rose with temperature, so its Vgs rose with temperature too, and the blend was PTAT (0.80 to 1.41 of typical over the corners and crossings). MN3 is now 20/1 um, in weak inversion where Vgs falls with temperature, and ntail is 0.25 of the core current plus Vgs/R. The startup bench prints the product of an output tail's current and a 2 x 20 um rppd bar (tail_ir_v). Against typical it reads -15 % at slow_cold, +3 % at slow_hot and +1 % at fast_cold (signoff run), and -12 % to +9 % at the crossings (``make crossings``). The 10 % goal is still missed at the cold slow corners, where the tails' drains sit lowest and their L of 0.5 um lets the current drop. This stands in the pending list.
 
 1.5 vg_buf settled in 3.2 us at slow_cold
 -----------------------------------------
@@ -66,7 +66,7 @@ With RL sized from 2 RL / Rs, the first cut gave -0.53 dB. The bulk of each pair
 3.2 THD at the hot crossing
 ---------------------------
 
-At ff, 125 C and 1.08 V the pair went into triode at the tone's peak with L = 0.3 or 0.5 um, and THD was -37 dBc. L = 0.15 um holds gm/I at 125 C and raises Vgs, which gives -53.4 dBc there now (``make crossings``). The pair is still 14 mV into triode at that crossing, which stands in signoff/pending.
+At ff, 125 C and 1.08 V the pair went into triode at the tone's peak with L = 0.3 or 0.5 um, and THD was -37 dBc. L = 0.15 um holds gm/I at 125 C and raises Vgs, which gives -53.4 dBc there now (``make crossings``). The pair is still 14 mV into triode at that crossing, which stands in the pending list.
 
 3.3 Tails without room at the slow corners
 ------------------------------------------

@@ -20,7 +20,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - With a fixed follower gate bias, the constant-gm current rises about 1.8 times at the hot crossings, and the followers' current sources and the output tails run out of headroom at slow_hot.
      - serious
      - vg_buf comes from a replica follower, so the current sources see a fixed V_cs. The tail current is a blend whose product with rppd is nearly constant.
-     - The thd bench prints the least margin above the knee (PSP vsat) of every current source, tail, pair and bias device over the last 16 periods of a full-scale quadrature tone. The own row headroom holds it to 50 mV at the four corners in CI. The crossings run by ``make crossings`` (doc/operating_points.rst) still miss at the two hot crossings.
+     - The thd bench prints the least margin above the knee (PSP vsat) of every current source, tail, pair and bias device over the last 16 periods of a full-scale quadrature tone. The own row headroom holds it to 50 mV at the four corners in CI. The crossings run by ``make crossings`` still miss at the two hot crossings ("Operating points", section 3).
    * - R2
      - An output pair with gm Rs of 2 reaches -40 dBc at slow_cold, and more degeneration with a rising current puts the pair in triode at slow_hot.
      - serious
@@ -40,7 +40,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - At typical, 10 MHz lies 1.6 % above the middle notch, so the model's figure is ill-conditioned against small RC errors.
      - serious
      - The model's RC products are fitted from the RCPF block's own notches to 0.1 %, with trapezoidal integration at 0.5 ns or less.
-     - Not built yet. The model stands in signoff/pending.
+     - Not built yet. The model stands in the pending list.
    * - R6
      - A fault planted in the RCPF schematic stops reaching the benches once the core is drawn.
      - moderate
@@ -70,7 +70,7 @@ A second review worked four more cases through the plan by reading alone. Each w
      - The start-up figure timed only the core current, so a slow or dead second loop, or a slow bias node, would pass.
      - serious
      - startup_us is the latest time at which the core current, pbias, ntail and vg_buf have all settled. The Vgs/R part of ntail is fed from mirrored core current, so the bias has one self-biased loop only, and the third start holds that loop at zero current.
-     - startup bench and its pytest cases. The first runs of this bench found vg_buf settling in 3.2 us at slow_cold, which was fixed (doc/design_notes.rst).
+     - startup bench and its pytest cases. The first runs of this bench found vg_buf settling in 3.2 us at slow_cold, which was fixed ("Design notes", section 1.5).
    * - S2
      - A reversed Q output changes no magnitude, so every row passed.
      - serious
@@ -80,9 +80,9 @@ A second review worked four more cases through the plan by reading alone. Each w
      - Gain, degeneration and a 0.3 V load drop leave the output pair without headroom at ff, 125 C and 1.08 V.
      - serious
      - The RCPF carries the gain (lowest pole first, R rising from 2.5 to 5 kohm, -0.5 to +0.1 dB), the output stage is set near 0 dB with gm Rs of at least 3, and the tails use a wider unit at L = 0.5 um.
-     - The crossing ff, 125 C, 1.08 V was run in ``make crossings``. THD is -53.4 dBc there, but the pair is 14 mV into triode at the tone's peak, so the case is still open and stands in signoff/pending.
+     - The crossing ff, 125 C, 1.08 V was run in ``make crossings``. THD is -53.4 dBc there, but the pair is 14 mV into triode at the tone's peak, so the case is still open and stands in the pending list.
    * - S4
      - A model with one RC product per stage gives identical phases and cannot follow the extracted core's asymmetry within 3 dB.
      - serious
      - The model will carry separate R and C values for each phase and the phase-to-phase capacitances, fitted to the extracted block's complex T11, T12, T21 and T22 at the same corner.
-     - Not built yet. The rule stands in the model's row of signoff/pending.
+     - Not built yet. The rule stands in the model's row of the pending list.

@@ -112,12 +112,12 @@ The same two benches ran at every corner in ``signoff run signoff/polyphase.toml
      - 0.590
      - 0.579
 
-The tail product reads 15 % low at slow_cold, outside the 10 % goal of the architecture ("wakiq-polyphase architecture", section 3). This is listed in signoff/pending.
+The tail product reads 15 % low at slow_cold, outside the 10 % goal of the architecture ("wakiq-polyphase architecture", section 3). It stands in the pending list, signoff/pending.
 
 3. Crossings
 ============
 
-``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. The results of the last run are given in the following table. The two hot crossings miss the 50 mV headroom rule, so the corners are not closed yet, and both cases stand in signoff/pending.
+``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. The results of the last run are given in the following table. The two hot crossings miss the 50 mV headroom rule, so the corners are not closed yet, and both cases stand in the pending list.
 
 .. list-table::
    :header-rows: 1
