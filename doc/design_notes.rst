@@ -10,7 +10,7 @@ Each design failure met on the way to the first cut is noted here with its cause
 1.1 pbias copy 23 % high
 ------------------------
 
-The first core ran its NMOS devices in weak inversion at L = 1 um, and the copy that sets pbias sat at a drain voltage far from the diode's, so DIBL raised it by 23 %. The core NMOS devices moved to long channels and the pbias copy (MN6) takes 0.9 of the core current, which leaves the followers within 2 % of 250 uA at typical (block bench of ppf_bias alone).
+The first core ran its NMOS devices in weak inversion at L = 1 um, and the copy that sets pbias sat at a drain voltage far from the diode's, so DIBL raised it by 23 % (block bench of ppf_bias alone, not kept in the project). The core NMOS devices moved to long channels and the pbias copy (MN6) takes 0.9 of the core current, and the followers now carry 245 uA at typical (startup bench, signoff run).
 
 1.2 Core current follows the supply
 -----------------------------------
@@ -53,7 +53,7 @@ The buffer's current source, 400/0.5 um at 250 uA with V_cs of 0.25 V, kept only
 2.2 Gain near the bottom of its window
 --------------------------------------
 
-At 250 uA the follower reaches gm/I of about 22, and the RCPF's input is about 1.3 kohm at 14 MHz, so the follower reads -1.5 dB at 14 MHz. This is at the edge of its -1.5 to -0.3 dB window. The RCPF with R rising from 2.5 to 5 kohm carries the gain instead, and the whole passband sits at +0.28 to +1.42 dB.
+At 250 uA the follower reaches gm/I of about 22, and the RCPF's input is about 1.3 kohm at 14 MHz, so the buffer reads -1.50 dB at 14 MHz at typical and -1.69 dB at slow_cold (ac bench, signoff run). This is at and past the edge of its -1.5 to -0.3 dB budget. The RCPF with R rising from 2.5 to 5 kohm carries the gain instead, and the whole passband sits at +0.28 to +1.42 dB.
 
 3. Output stage
 ===============
@@ -61,12 +61,12 @@ At 250 uA the follower reaches gm/I of about 22, and the RCPF's input is about 1
 3.1 Gain 1.3 dB low
 -------------------
 
-With RL sized from 2 RL / Rs, the first cut gave -0.53 dB. The bulk of each pair device is on vss, so gmb adds to the degeneration and the gain is about 2 RL / (n Rs) with n near 1.2. RL was raised by 16 %.
+With RL sized from 2 RL / Rs, the first cut gave -0.53 dB (block bench of ppf_outstage alone, not kept in the project). The bulk of each pair device is on vss, so gmb adds to the degeneration and the gain is about 2 RL / (n Rs) with n near 1.2. RL was raised by 16 %.
 
 3.2 THD at the hot crossing
 ---------------------------
 
-At ff, 125 C and 1.08 V the pair went into triode at the tone's peak with L = 0.3 or 0.5 um, and THD was -37 dBc. L = 0.15 um holds gm/I at 125 C and raises Vgs, which gives -53.4 dBc there now (``make crossings``). The pair is still 14 mV into triode at that crossing, which stands in the pending list.
+At ff, 125 C and 1.08 V the pair went into triode at the tone's peak with L = 0.3 or 0.5 um, and THD was -37 dBc (block bench of ppf_outstage alone, not kept). L = 0.15 um holds gm/I at 125 C and raises Vgs, which gives -53.4 dBc there now (``make crossings``). The pair is still 14 mV into triode at that crossing, which stands in the pending list.
 
 3.3 Tails without room at the slow corners
 ------------------------------------------
