@@ -79,7 +79,7 @@ A second review worked four more cases through the plan by reading alone. Each w
    * - S3
      - Gain, degeneration and a 0.3 V load drop leave the output pair without headroom at ff, 125 C and 1.08 V.
      - serious
-     - The RCPF carries the gain (lowest pole first, R rising from 2.5 to 5 kohm, -0.5 to +0.1 dB in a nodal model of the RCPF with a 300 ohm drive), the output stage is set near 0 dB with gm Rs of at least 3, and the tails use a wider unit at L = 0.5 um.
+     - The RCPF carries the gain (lowest pole first, R rising from 2.5 to 5 kohm, so each stage loads the one before it lightly), the output stage is set near 0 dB with gm Rs of at least 3, and the tails use a wider unit at L = 0.5 um.
      - The crossing ff, 125 C, 1.08 V was run in ``make crossings``. THD is -53.4 dBc there, but the pair is 14 mV into triode at the tone's peak, so the case is still open and stands in the pending list.
    * - S4
      - A model with one RC product per stage gives identical phases and cannot follow the extracted core's asymmetry within 3 dB.
