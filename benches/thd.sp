@@ -6,11 +6,15 @@ wakiq-polyphase thd testbench
 .include spice/ppf_top.spice
 .include benches/fixture.inc
 
-* Q leads I by 90 degrees, so the tone is in the passband. The tone
-* starts 1 us after power-up and the last 16 periods are analysed.
+* Q leads I by 90 degrees, so the tone is in the passband. Q starts a
+* quarter period early at phase 0, because a sine source holds its
+* starting value before its delay and a phase of 90 would step the Q
+* port at power-up. The last 16 periods are analysed. They end 12.5 us
+* after power-up, five times the input coupling's 1.4 us (slow_cold,
+* worst-case rhigh and cap_cmim) plus 1 us for an output coupling.
 vdd      vdd     0  dc {vdd} pwl(0 0 100n {vdd})
 vdrive_i drive_i 0  dc 0 sin(0 0.2 10e6 1u 0 0)
-vdrive_q drive_q 0  dc 0 sin(0 0.2 10e6 1u 0 90)
+vdrive_q drive_q 0  dc 0 sin(0 0.2 10e6 975n 0 0)
 
 .options method=gear reltol=1e-4
 
@@ -25,7 +29,7 @@ save @n.xdut.xout_i.xm1.nsg13_lv_nmos[vsat] @n.xdut.xout_i.xm2.nsg13_lv_nmos[vsa
 save @n.xdut.xout_i.xm3.nsg13_lv_nmos[vsat] @n.xdut.xout_i.xm4.nsg13_lv_nmos[vsat] @n.xdut.xout_q.xm3.nsg13_lv_nmos[vsat] @n.xdut.xout_q.xm4.nsg13_lv_nmos[vsat]
 save @n.xdut.xbias.xmn2.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmp2.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmp3.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmp4.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmn4.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn6.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmp6.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmn7.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn8.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn2c.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn7c.nsg13_lv_nmos[vsat]
 save v(xdut.o0) v(xdut.o90) v(xdut.o180) v(xdut.o270) v(vdd)
-tran 0.5n 5.2u 0 0.5n uic
+tran 0.5n 12.5u 0 0.5n uic
 linearize
 let out_i = v(out_i_p) - v(out_i_n)
 let out_q = v(out_q_p) - v(out_q_n)
