@@ -59,15 +59,32 @@ def stimulus_rejection_db(amplitude_error, phase_error_deg):
     return -20 * np.log10(stimulus_image(amplitude_error, phase_error_deg))
 
 
-# Least-squares c for direct - j c cross = 0, the Q-drive factor that
-# nulls the image. Section 5 of the same reference corrects a residual
-# 3.5 degrees and 0.5 % in this sense.
-def fit_imbalance(direct, cross):
-    shifted = 1j * np.asarray(cross)
-    power = np.sum(np.abs(shifted) ** 2)
+# Section 5 of the same reference changes port 2's outputs in the
+# calculation until the response comes as close as it can to the
+# filter's simulation. Here that is a least-squares fit against a
+# reference response of the same filter: port 1 gives the common scale
+# (Tk1 = a Rk1), port 2 its own (Tk2 = b Rk2), and c = b / a is port 2's
+# drive against port 1's. Without a reference the filter's own finite
+# rejection would be read as stimulus error.
+def scale_fit(measured, reference):
+    power = sum(float(np.sum(np.abs(vector) ** 2)) for vector in reference)
     if not power > 0:
-        raise MeasureError("cross transfer is zero over the band, no imbalance fit")
-    return complex(np.sum(np.conj(shifted) * direct) / power)
+        raise MeasureError("reference response is zero over the band, no stimulus fit")
+    return complex(sum(np.sum(np.conj(wanted) * vector) for vector, wanted in zip(measured, reference)) / power)
+
+
+def fit_stimulus(measured, reference, outputs=(0, 1)):
+    port1 = scale_fit([measured[k] for k in outputs], [reference[k] for k in outputs])
+    port2 = scale_fit([measured[2 + k] for k in outputs], [reference[2 + k] for k in outputs])
+    if not abs(port1) > 0:
+        raise MeasureError("port 1 response is zero over the band, no stimulus fit")
+
+    # What the fitted scales leave unexplained, against the measured
+    # response, shows whether the reference describes this filter at all
+    left = sum(float(np.sum(np.abs(measured[k] - port1 * reference[k]) ** 2)
+                     + np.sum(np.abs(measured[2 + k] - port2 * reference[2 + k]) ** 2)) for k in outputs)
+    total = sum(float(np.sum(np.abs(measured[k]) ** 2) + np.sum(np.abs(measured[2 + k]) ** 2)) for k in outputs)
+    return port2 / port1, 100 * np.sqrt(left / total)
 
 
 def imbalance_terms(factor):
@@ -117,7 +134,7 @@ def band_points(frequency, band):
 # Figures
 # ------------------------------------------------------------------
 
-def analyse(frequency, t11, t21, t12, t22, band=BAND, spot=SPOT):
+def analyse(frequency, t11, t21, t12, t22, band=BAND, spot=SPOT, reference=None):
     points = band_points(frequency, band)
     if not frequency[0] <= spot <= frequency[-1]:
         raise MeasureError(f"sweep does not reach {spot:.4g} Hz")
@@ -135,21 +152,10 @@ def analyse(frequency, t11, t21, t12, t22, band=BAND, spot=SPOT):
         result[f"gain_min_{label}_db"] = float(np.min(gain_db(wanted[port])))
         result[f"gain_max_{label}_db"] = float(np.max(gain_db(wanted[port])))
 
-    direct = (band_t[0], band_t[1])
-    cross = (band_t[2], band_t[3])
-    factors = [fit_imbalance(direct[port], cross[port]) for port in (0, 1)]
-    for port, factor in enumerate(factors):
-        amplitude, phase = imbalance_terms(factor)
-        result[f"fit_amp_port{port + 1}_pct"] = amplitude
-        result[f"fit_phase_port{port + 1}_deg"] = phase
-    worse = int(np.argmax([abs(1 - factor) / abs(1 + factor) for factor in factors]))
-
     result["irr_min_db"] = min(result["irr_min_port1_db"], result["irr_min_port2_db"])
     result["irr_10m_db"] = min(result["irr_10m_port1_db"], result["irr_10m_port2_db"])
     result["gain_min_db"] = min(result["gain_min_port1_db"], result["gain_min_port2_db"])
     result["gain_max_db"] = max(result["gain_max_port1_db"], result["gain_max_port2_db"])
-    result["fit_amp_pct"] = result[f"fit_amp_port{worse + 1}_pct"]
-    result["fit_phase_deg"] = result[f"fit_phase_port{worse + 1}_deg"]
 
     result["out_phase_deg"] = float(wrapped_deg(spot_wanted[1] / spot_wanted[0])[0])
     band_phase = wrapped_deg(wanted[1] / wanted[0])
@@ -157,6 +163,18 @@ def analyse(frequency, t11, t21, t12, t22, band=BAND, spot=SPOT):
     result["out_phase_min_deg"] = float(np.min(band_phase))
     result["out_phase_max_deg"] = float(np.max(band_phase))
     result["phase_offset"] = offset
+
+    if reference is not None:
+        band_points(reference[0], band)
+        reference_t = resample(reference[0], points, *reference[1:])
+        factor, residual = fit_stimulus(band_t, reference_t)
+        result["fit_amp_pct"], result["fit_phase_deg"] = imbalance_terms(factor)
+        result["fit_residual_pct"] = residual
+        for port in (0, 1):
+            factor, _ = fit_stimulus(band_t, reference_t, outputs=(port,))
+            amplitude, phase = imbalance_terms(factor)
+            result[f"fit_amp_port{port + 1}_pct"] = amplitude
+            result[f"fit_phase_port{port + 1}_deg"] = phase
     return result
 
 
@@ -171,23 +189,36 @@ def phase_violation(result):
 
 FIGURES = (
     "irr_min_db", "irr_10m_db", "gain_min_db", "gain_max_db", "out_phase_deg",
-    "fit_amp_pct", "fit_phase_deg",
     "irr_min_port1_db", "irr_min_port2_db", "irr_10m_port1_db", "irr_10m_port2_db",
     "gain_min_port1_db", "gain_max_port1_db", "gain_min_port2_db", "gain_max_port2_db",
-    "fit_amp_port1_pct", "fit_phase_port1_deg", "fit_amp_port2_pct", "fit_phase_port2_deg",
     "out_phase_min_deg", "out_phase_max_deg",
+)
+
+FIT_FIGURES = (
+    "fit_amp_pct", "fit_phase_deg", "fit_residual_pct",
+    "fit_amp_port1_pct", "fit_phase_port1_deg", "fit_amp_port2_pct", "fit_phase_port2_deg",
 )
 
 
 def measure(argv):
     parser = datafile.ArgumentParser(prog="superposition.py")
     parser.add_argument("rundir")
+    parser.add_argument("--reference", metavar="DIR")
     options = parser.parse_args(argv)
     folder = datafile.run_folder(options.rundir)
 
     frequency, t11, t21, t12, t22 = read_ac_pair(folder, sweep=SWEEP)
-    result = analyse(frequency, t11, t21, t12, t22)
-    datafile.print_figures([(name, result[name]) for name in FIGURES])
+
+    # The stimulus fit needs another response of the same filter. The ac
+    # bench drives exact unit sources and has none, so it prints no fit.
+    reference = None
+    names = FIGURES
+    if options.reference is not None:
+        reference = read_ac_pair(datafile.run_folder(options.reference), sweep=BAND)
+        names = FIGURES + FIT_FIGURES
+
+    result = analyse(frequency, t11, t21, t12, t22, reference=reference)
+    datafile.print_figures([(name, result[name]) for name in names])
 
     # A reversed Q output is reported here and failed by the output
     # order row on out_phase_deg. Exiting non-zero would void the run,

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 CASES = ROOT / "tests" / "cases"
 POLES = (5.97e6, 9.84e6, 16.23e6)
+SPOT  = 10e6
 
 
 def run(capsys, folder, *options):
@@ -62,6 +63,53 @@ def factor(amplitude_pct, phase_deg):
 
 
 GRID = np.geomspace(1e6, 40e6, 321)
+
+
+# ------------------------------------------------------------------
+# Ideal networks from element values
+# ------------------------------------------------------------------
+
+# Nodal solution of an RCPF cascade. Each stage joins phase p of its
+# input to phase p of its output through R and phase p - 1 through C,
+# so the sequence in which Q leads passes. Each port is a differential
+# EMF behind its source resistance per side (none when zero), each
+# output has its load to ground, and port 2's EMF is drive2 times port
+# 1's, which enters a stimulus error.
+def network(frequency, stages, drive2=1.0, source=200.0, load=0.5e-12):
+    first = 4 if source else 0
+    count = 4 + first + 4 * len(stages)
+    transfers = np.empty((4, len(frequency)), dtype=complex)
+    for index, hertz in enumerate(frequency):
+        s = 2j * np.pi * hertz
+        admittance = np.zeros((count, count), dtype=complex)
+
+        def branch(one, other, value):
+            admittance[[one, other], [one, other]] += value
+            admittance[one, other] -= value
+            admittance[other, one] -= value
+
+        for phase in range(4):
+            if source:
+                branch(phase, first + phase, 1 / source)
+            admittance[count - 4 + phase, count - 4 + phase] += s * load
+        for stage, (resistance, capacitance) in enumerate(stages):
+            base = first + 4 * stage
+            for phase in range(4):
+                branch(base + phase, base + 4 + phase, 1 / resistance)
+                branch(base + (phase - 1) % 4, base + 4 + phase, s * capacitance)
+
+        for port, emf in ((0, 1.0), (1, drive2)):
+            fixed = np.zeros(4, dtype=complex)
+            fixed[port], fixed[port + 2] = emf / 2, -emf / 2
+            free = np.linalg.solve(admittance[4:, 4:], -admittance[4:, :4] @ fixed)
+            transfers[2 * port, index] = free[-4] - free[-2]
+            transfers[2 * port + 1, index] = free[-3] - free[-1]
+    return tuple(transfers)
+
+
+ONE_STAGE  = ((2.0e3, 8.0e-12),)
+TWO_STAGES = ((2.49e3, 8.0e-12), (4.02e3, 3.16e-12))
+NETWORKS   = {"one_stage": ONE_STAGE, "two_stages": TWO_STAGES}
 
 
 # ------------------------------------------------------------------
@@ -117,21 +165,109 @@ def test_three_stage_command(tmp_path, capsys):
 # Residual stimulus error
 # ------------------------------------------------------------------
 
-def test_fit_recovers_reference_error(tmp_path, capsys):
-    write_pair(tmp_path, GRID, *imbalanced(GRID, factor(0.5, 3.5), factor(0.2, 0.0)))
-    code, figures, _ = run(capsys, tmp_path)
+# The nodal networks reject as the product of (1 + w RC)/|1 - w RC|
+# over their stages, whatever the source and load, and never above
+# 35 dB over the band.
+@pytest.mark.parametrize("name", NETWORKS)
+def test_test_networks_reject_little(name):
+    stages = NETWORKS[name]
+    result = superposition.analyse(GRID, *network(GRID, stages))
+    products = [2 * np.pi * SPOT * resistance * capacitance for resistance, capacitance in stages]
+    expected = 20 * np.log10(np.prod([(1 + x) / abs(1 - x) for x in products]))
+    assert result["irr_10m_db"] == pytest.approx(expected, abs=0.01)
+    assert result["irr_min_db"] < 35
+    assert result["out_phase_deg"] == pytest.approx(90.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", NETWORKS)
+def test_exact_stimulus_fits_zero(name):
+    transfers = network(GRID, NETWORKS[name])
+    result = superposition.analyse(GRID, *transfers, reference=(GRID, *transfers))
+    assert result["fit_amp_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result["fit_phase_deg"] == pytest.approx(0.0, abs=0.05)
+    assert result["fit_residual_pct"] < 1e-6
+
+
+@pytest.mark.parametrize("name", NETWORKS)
+@pytest.mark.parametrize("amplitude, phase", [
+    (0.5, 0.0), (-0.5, 0.0), (0.0, 3.5), (0.0, -3.5),
+    (0.5, 3.5), (-0.5, -3.5), (0.5, -3.5), (-0.5, 3.5),
+])
+def test_entered_error_recovered(tmp_path, capsys, name, amplitude, phase):
+    stages = NETWORKS[name]
+    write_pair(tmp_path / "run", GRID, *network(GRID, stages, drive2=factor(amplitude, phase)))
+    write_pair(tmp_path / "reference", GRID, *network(GRID, stages))
+    code, figures, _ = run(capsys, tmp_path / "run", "--reference", str(tmp_path / "reference"))
     assert code == 0
-    assert figures["fit_amp_pct"] == pytest.approx(0.5, abs=1e-4)
-    assert figures["fit_phase_deg"] == pytest.approx(3.5, abs=1e-4)
+    assert figures["fit_amp_pct"] == pytest.approx(amplitude, abs=0.05)
+    assert figures["fit_phase_deg"] == pytest.approx(phase, abs=0.05)
+    for port in (1, 2):
+        assert figures[f"fit_amp_port{port}_pct"] == pytest.approx(amplitude, abs=0.05)
+        assert figures[f"fit_phase_port{port}_deg"] == pytest.approx(phase, abs=0.05)
+    assert figures["fit_residual_pct"] < 1e-4
+
+
+# A path loss common to both ports is no stimulus error, and a
+# reference simulated on its own grid is resampled onto the band.
+def test_common_scale_and_own_grid():
+    measured = [0.8 * np.exp(0.3j) * vector for vector in network(GRID, TWO_STAGES, drive2=factor(-0.5, 3.5))]
+    grid = np.geomspace(5e6, 20e6, 241)
+    result = superposition.analyse(GRID, *measured, reference=(grid, *network(grid, TWO_STAGES)))
+    assert result["fit_amp_pct"] == pytest.approx(-0.5, abs=0.05)
+    assert result["fit_phase_deg"] == pytest.approx(3.5, abs=0.05)
+
+
+# A reference with stage 1's C 5 % high is another filter, not a
+# stimulus error. Both ports' drives see it alike, so the combined fit
+# stays at 0, while the output ports disagree and the residual shows it.
+def test_other_filter_leaves_residual():
+    measured = network(GRID, TWO_STAGES)
+    other = network(GRID, ((2.49e3, 8.4e-12), (4.02e3, 3.16e-12)))
+    result = superposition.analyse(GRID, *measured, reference=(GRID, *other))
+    assert result["fit_amp_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result["fit_phase_deg"] == pytest.approx(0.0, abs=0.05)
+    assert result["fit_amp_port1_pct"] == pytest.approx(-0.59, abs=0.05)
+    assert result["fit_amp_port2_pct"] == pytest.approx(0.60, abs=0.05)
+    assert result["fit_residual_pct"] == pytest.approx(0.39, abs=0.05)
+
+
+# ngspice's own run of the one-stage case against its ideal network,
+# the element values of tests/cases/one_stage/one_stage.sp
+def test_ngspice_case_against_ideal_network(capsys, tmp_path):
+    frequency, *_ = superposition.read_ac_pair(CASES / "one_stage")
+    write_pair(tmp_path, frequency, *network(frequency, ((3.2e3, 4.97359197e-12),), source=0, load=0))
+    code, figures, _ = run(capsys, CASES / "one_stage", "--reference", str(tmp_path))
+    assert code == 0
+    assert figures["fit_amp_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["fit_phase_deg"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["fit_residual_pct"] < 1e-3
+
+
+def test_fit_recovers_reference_error(tmp_path, capsys):
+    write_pair(tmp_path / "run", GRID, *imbalanced(GRID, 1 / factor(0.5, 3.5), 1 / factor(0.2, 0.0)))
+    write_pair(tmp_path / "reference", GRID, *imbalanced(GRID, 1.0, 1.0))
+    code, figures, _ = run(capsys, tmp_path / "run", "--reference", str(tmp_path / "reference"))
+    assert code == 0
+    assert figures["fit_amp_port1_pct"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["fit_phase_port1_deg"] == pytest.approx(3.5, abs=1e-4)
     assert figures["fit_amp_port2_pct"] == pytest.approx(0.2, abs=1e-4)
     assert figures["fit_phase_port2_deg"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_fit_on_three_stage():
     t11, t21, t12, t22 = ideal(GRID, POLES)
-    result = superposition.analyse(GRID, t11, t21, t12 / factor(1.0, -1.0), t22)
-    assert result["fit_amp_port1_pct"] == pytest.approx(1.0, abs=0.05)
-    assert result["fit_phase_port1_deg"] == pytest.approx(-1.0, abs=0.05)
+    error = factor(1.0, -1.0)
+    result = superposition.analyse(GRID, t11, t21, error * t12, error * t22, reference=(GRID, t11, t21, t12, t22))
+    assert result["fit_amp_pct"] == pytest.approx(1.0, abs=1e-4)
+    assert result["fit_phase_deg"] == pytest.approx(-1.0, abs=1e-4)
+
+
+# The ac bench has no reference, so it prints no fit at all
+def test_no_fit_without_reference(capsys):
+    code, figures, _ = run(capsys, CASES / "one_stage")
+    assert code == 0
+    assert list(figures) == list(superposition.FIGURES)
+    assert not any(name.startswith("fit_") for name in figures)
 
 
 # ------------------------------------------------------------------
@@ -152,8 +288,6 @@ def test_worse_port(tmp_path, capsys, worse):
     assert figures["irr_10m_db"] == pytest.approx(39.96, abs=0.01)
     assert figures[f"irr_min_port{worse}_db"] == pytest.approx(39.96, abs=0.01)
     assert figures[f"irr_min_port{other}_db"] == pytest.approx(46.06, abs=0.01)
-    assert figures["fit_amp_pct"] == pytest.approx(1.0, abs=1e-4)
-    assert figures["fit_phase_deg"] == pytest.approx(1.0, abs=1e-4)
 
     # Wanted tone is 0.5 |1 + 1/c| times the port's scale
     assert figures["gain_min_db"] == pytest.approx(20 * math.log10(0.4 * abs(1 + 1 / factors[worse - 1])), abs=1e-3)
@@ -213,6 +347,56 @@ def test_missing_file_fails(tmp_path, capsys):
     code, figures, error = run(capsys, tmp_path)
     assert code != 0 and figures == {}
     assert "ac_port2.dat: file not found" in error
+
+
+def reference_case(tmp_path):
+    write_pair(tmp_path / "run", GRID, *network(GRID, TWO_STAGES))
+    return write_pair(tmp_path / "reference", GRID, *network(GRID, TWO_STAGES))
+
+
+def run_with_reference(capsys, tmp_path):
+    return run(capsys, tmp_path / "run", "--reference", str(tmp_path / "reference"))
+
+
+def test_missing_reference_fails(tmp_path, capsys):
+    (reference_case(tmp_path) / "ac_port2.dat").unlink()
+    code, figures, error = run_with_reference(capsys, tmp_path)
+    assert code != 0 and figures == {}
+    assert "reference/ac_port2.dat: file not found" in error
+
+
+def test_absent_reference_folder_fails(tmp_path, capsys):
+    write_pair(tmp_path / "run", GRID, *network(GRID, TWO_STAGES))
+    code, figures, error = run_with_reference(capsys, tmp_path)
+    assert code != 0 and figures == {}
+    assert error.startswith("error: run folder") and "reference" in error
+
+
+def test_garbled_reference_fails(tmp_path, capsys):
+    path = reference_case(tmp_path) / "ac_port1.dat"
+    lines = path.read_text().splitlines()
+    lines[150] = lines[150].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run_with_reference(capsys, tmp_path)
+    assert code != 0 and figures == {}
+    assert "reference/ac_port1.dat: line 151 holds a non-numeric field" in error
+
+
+def test_reference_short_of_band_fails(tmp_path, capsys):
+    write_pair(tmp_path / "run", GRID, *network(GRID, TWO_STAGES))
+    grid = np.geomspace(8e6, 20e6, 101)
+    write_pair(tmp_path / "reference", grid, *network(grid, TWO_STAGES))
+    code, figures, error = run_with_reference(capsys, tmp_path)
+    assert code != 0 and figures == {}
+    assert "does not cover" in error
+
+
+def test_zero_reference_fails(tmp_path, capsys):
+    write_pair(tmp_path / "run", GRID, *network(GRID, TWO_STAGES))
+    write_pair(tmp_path / "reference", GRID, *([np.zeros(len(GRID), dtype=complex)] * 4))
+    code, figures, error = run_with_reference(capsys, tmp_path)
+    assert code != 0 and figures == {}
+    assert "reference response is zero" in error
 
 
 def test_garbled_file_fails(tmp_path, capsys):
