@@ -35,16 +35,22 @@ build/xschem/%.spice: cells/%.sch
 # Set-up
 # ------------------------------------------------------------------
 
-PYTHON     ?= python3
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
 BENCHES    := ac noise thd startup function
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup results test lock-copy crossings
 
-setup: build/setup.done
+setup: $(VENV)/setup.done
 
-build/setup.done: requirements.txt
-	@mkdir -p $(@D)
+# pip refuses to install into the distribution's own Python (PEP 668),
+# so the packages go into a virtual environment, and every Python step
+# runs from it. Debian keeps ensurepip, which venv needs, in python3-venv.
+$(VENV)/setup.done: requirements.txt
+	@python3 -c 'import ensurepip' 2>/dev/null || { \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-venv; }
+	python3 -m venv --clear $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
