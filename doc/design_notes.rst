@@ -100,3 +100,18 @@ The superposition script first exited non-zero when out_q did not lead out_i. Ex
 ------------------------------
 
 The machine's environment sets PDK to another kit, so xschem read that kit's xschemrc and wrote netlists whose devices were all missing, and make kept the broken file. The Makefile forces PDK to ihp-sg13g2, deletes a failed target, and rejects a netlist that names a missing symbol.
+
+4.6 Step into the Q port at power-up
+------------------------------------
+
+The thd bench's Q source, ``sin(0 0.2 10e6 1u 0 90)``, holds 0.2 V before its delay, because an ngspice sine source holds its value at the starting phase. This put a 0.2 V differential step on the Q port at power-up, and the analysis window (3.6 to 5.2 us) was still settling with the input coupling, so thd_q read -56.1 dBc and headroom 71.6 mV at slow_cold (``signoff sim``). Q now starts a quarter period before I at phase 0, so both tones start from zero. The coupling's decay after power-up at slow_cold is 1.40 us (a scratch transient of the thd deck without tones, gate against vg_buf). rhigh reads 138.8 kohm and cap_cmim 8.80 pF there, and the follower's gate adds the rest. The window now ends at 12.5 us, five times that decay plus 1 us for an output-stage coupling. thd reads -60.24 dBc with the run ending at 12.5 us and -60.23 dBc with it ending at 20 us, and headroom 94.8 mV (``signoff sim signoff/polyphase.toml thd --corner slow_cold``).
+
+4.7 Filter's own rejection read as stimulus error
+-------------------------------------------------
+
+The residual stimulus fit found the Q-drive factor that nulls the image, with no reference response, so a filter's own finite rejection was read as an error of the stimulus. On an ideal two-stage network rejecting 34.6 dB at worst over the band, an exact stimulus fitted -0.41 % (pytest network, old fit). The fit now compares the measured responses with a reference response of the same filter, as section 5 of "Measurement of Frequency Response for Fully Differential Polyphase Filters without Using Quadrature Oscillator" does. Port 1 sets the common scale, and the fit reports port 2's drive against port 1's, with the residual that the reference leaves unexplained. The ac bench drives exact sources and has no such reference, so it prints no fit figure.
+
+4.8 pip refused by the distribution's Python
+--------------------------------------------
+
+The set-up ran pip in whatever python3 was first on PATH. Debian marks its own Python as externally managed (PEP 668), so pip refuses there and the set-up failed on a fresh machine. The set-up now makes a virtual environment in build/venv, installing python3-venv with apt-get where ensurepip is missing. pytest and every bench's measurement script run from it.
