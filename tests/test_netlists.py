@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_netlists.py: leaf cells use kit devices and carry wire loads
+# test_netlists.py: leaf cells use kit devices; undrawn ones carry wire loads
 # ------------------------------------------------------------------
 
 import re
@@ -9,6 +9,7 @@ import pytest
 
 ROOT     = Path(__file__).resolve().parents[1]
 CELLS    = ("ppf_bias", "ppf_buffer", "ppf_rcpf", "ppf_outstage")
+DRAWN    = ("ppf_rcpf",)
 MOS      = {"sg13_lv_nmos", "sg13_lv_pmos"}
 PASSIVE  = {"rppd", "rhigh", "cap_cmim"}
 WIRE     = "cparasitic"
@@ -54,13 +55,26 @@ def test_mos_sizes_and_junctions(cell):
         assert params.get("m", "1") == "1", f"{cell}: {fields[0]} has m={params['m']}"
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell not in DRAWN])
 def test_every_signal_net_has_a_wire_load(cell):
     used, loaded = set(), set()
     for fields in instances(cell):
         nets, model, _ = split(fields)
         (loaded if model == WIRE else used).update(nets)
     assert used - loaded - SUPPLIES == set()
+
+
+# A drawn cell is simulated from its extraction and matched to its
+# schematic by LVS, so its schematic carries no wire load.
+@pytest.mark.parametrize("cell", DRAWN)
+def test_drawn_cell_has_no_wire_load(cell):
+    loads = [fields[0] for fields in instances(cell) if split(fields)[1] == WIRE]
+    assert loads == [], f"{cell}: wire loads {loads} left in a drawn cell"
+
+
+def test_rcpf_holds_twelve_resistors_and_capacitors():
+    models = sorted(split(fields)[1] for fields in instances("ppf_rcpf"))
+    assert models == ["cap_cmim"] * 12 + ["rppd"] * 12
 
 
 def test_top_level_instantiates_leaves_without_m():
