@@ -32,6 +32,32 @@ build/xschem/%.spice: cells/%.sch
 	@! grep -n 'IS MISSING' $@ || { echo "error: $< uses a symbol that xschem can't find"; exit 1; }
 
 # ------------------------------------------------------------------
+# Drawn RCPF core: Magic, then EXTBlock over the rppd bodies
+# ------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
+LAYOUT     := build/layout/ppf_rcpf.gds
+
+.PHONY: layout layout-plot
+
+layout: $(LAYOUT)
+
+# Magic can end without the GDS and still exit 0, so the file is
+# removed first and checked after.
+$(LAYOUT): layout/ppf_rcpf.tcl layout/add_extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ppf_rcpf.tcl </dev/null >$(@D)/magic.log 2>&1
+	@test -s $@ || { echo "error: Magic wrote no $@ (see $(@D)/magic.log)"; exit 1; }
+	$(PYTHON_EXE) layout/add_extblock.py $@
+
+layout-plot: doc/ppf_rcpf_layout.png
+
+doc/ppf_rcpf_layout.png: $(LAYOUT) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $(LAYOUT) $@
+
+# ------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------
 
@@ -66,7 +92,7 @@ results: setup netlist
 # Tests: measurement code, then sign-off of every configuration
 # ------------------------------------------------------------------
 
-test: setup netlist
+test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
