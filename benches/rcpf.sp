@@ -1,0 +1,58 @@
+wakiq-polyphase rcpf testbench
+* ==================================================================
+* rcpf.sp: the drawn RCPF core alone, one port driven at a time
+* ==================================================================
+
+* The four phases are driven through the followers' output resistance
+* at the followers' common mode, and every output is loaded by the
+* output stage's input capacitance.
+
+.param rsource   = 180
+.param cin_stage = 100f
+
+xdut ph0 ph90 ph180 ph270 o0 o90 o180 o270 0 ppf_rcpf
+
+vdd      vdd     0   dc {vdd}
+vcm      vdd     cm  dc 0.28
+vdrive_i drive_i 0   dc 0 ac 1
+vdrive_q drive_q 0   dc 0 ac 0
+
+* port 1: ph0 and ph180
+esrc_0   src_0   cm  drive_i 0   0.5
+esrc_180 src_180 cm  drive_i 0  -0.5
+rsrc_0   src_0   ph0    {rsource}
+rsrc_180 src_180 ph180  {rsource}
+
+* port 2: ph90 and ph270
+esrc_90  src_90  cm  drive_q 0   0.5
+esrc_270 src_270 cm  drive_q 0  -0.5
+rsrc_90  src_90  ph90   {rsource}
+rsrc_270 src_270 ph270  {rsource}
+
+* output stage inputs
+cin_0    o0      0   {cin_stage}
+cin_90   o90     0   {cin_stage}
+cin_180  o180    0   {cin_stage}
+cin_270  o270    0   {cin_stage}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(o0) v(o90) v(o180) v(o270)
+
+* port 1 driven: T11, T21
+ac dec 100 1e6 41e6
+let out_i = v(o0) - v(o180)
+let out_q = v(o90) - v(o270)
+wrdata ac_port1.dat out_i out_q
+
+* port 2 driven: T12, T22
+alter vdrive_i acmag=0
+alter vdrive_q acmag=1
+ac dec 100 1e6 41e6
+let out_i = v(o0) - v(o180)
+let out_q = v(o90) - v(o270)
+wrdata ac_port2.dat out_i out_q
+.endc
+
+.end
