@@ -36,7 +36,6 @@ build/xschem/%.spice: cells/%.sch
 # ------------------------------------------------------------------
 
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-PYTHON_EXE ?= python3
 LAYOUT     := build/layout/ppf_rcpf.gds
 
 .PHONY: layout layout-plot
@@ -45,17 +44,17 @@ layout: $(LAYOUT)
 
 # Magic can end without the GDS and still exit 0, so the file is
 # removed first and checked after.
-$(LAYOUT): layout/ppf_rcpf.tcl layout/add_extblock.py
+$(LAYOUT): layout/ppf_rcpf.tcl layout/add_extblock.py | setup
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ppf_rcpf.tcl </dev/null >$(@D)/magic.log 2>&1
 	@test -s $@ || { echo "error: Magic wrote no $@ (see $(@D)/magic.log)"; exit 1; }
-	$(PYTHON_EXE) layout/add_extblock.py $@
+	$(PYTHON) layout/add_extblock.py $@
 
 layout-plot: doc/ppf_rcpf_layout.png
 
 doc/ppf_rcpf_layout.png: $(LAYOUT) doc/plot_layout.py
-	$(PYTHON_EXE) doc/plot_layout.py $(LAYOUT) $@
+	$(PYTHON) doc/plot_layout.py $(LAYOUT) $@
 
 # ------------------------------------------------------------------
 # Set-up
@@ -89,7 +88,7 @@ lock-copy:
 # Main job: the whole filter at typical
 # ------------------------------------------------------------------
 
-results: setup netlist
+results: setup netlist layout
 	@status=0; for bench in $(BENCHES); do \
 	    signoff sim signoff/polyphase.toml $$bench --corner tt || status=1; \
 	done; exit $$status
@@ -111,7 +110,7 @@ test: setup netlist layout
 # Crossings, outside CI; results are recorded in doc/operating_points.rst
 # ------------------------------------------------------------------
 
-crossings: setup netlist
+crossings: setup netlist layout
 	@for bench in ac thd startup; do \
 	    signoff sim sweeps/crossings.toml $$bench; \
 	done
