@@ -115,3 +115,48 @@ The residual stimulus fit found the Q-drive factor that nulls the image, with no
 --------------------------------------------
 
 The set-up ran pip in whatever python3 was first on PATH. Debian marks its own Python as externally managed (PEP 668), so pip refuses there and the set-up failed on a fresh machine. The set-up now makes a virtual environment in build/venv, installing python3-venv with apt-get where ensurepip is missing. pytest and every bench's measurement script run from it.
+
+5. Drawn core
+=============
+
+The notes below come from ``signoff run signoff/ppf_rcpf.toml --only drc,lvs`` and ``signoff extract signoff/ppf_rcpf.toml`` on the drawn core while it was being drawn.
+
+5.1 Top plates of touching rings too close
+------------------------------------------
+
+Where the dummy rings of two stages touched, the side strips' top plates stood 1.6 um apart and failed TM1.b. The rings now stand 0.2 um apart and are joined by a Metal5 bridge.
+
+5.2 Three stage-3 top plates left open
+--------------------------------------
+
+LVS found three floating top plates in stage 3. Each edge of the TopVia2 box had been snapped to the grid on its own, which left 1.895 um of TopMetal2, too narrow for a 0.9 um cut with its 0.5 um border. The track centres are now snapped before the half width is applied.
+
+5.3 Opposite-phase coupling 4 % apart
+-------------------------------------
+
+The tracks that face each other across a column boundary paired 90 with 270 twice and 0 with 180 once, so the opposite-phase capacitances read 93.8 and 97.8 fF. The track order now rotates back by one position in each column, so the facing tracks carry the same net.
+
+5.4 Phase 0 heavier to ground
+-----------------------------
+
+Both outermost tracks of a column carried phase 0 and lay within Magic's 8 um coupling halo of the vss ring, so phase 0 had 4 to 8 % more capacitance to ground. The tracks are now packed at the column centre (4.5 um TopMetal2 pitch, 1.2 um Metal4), and stage 3's columns were moved 5.4 um apart.
+
+5.5 Alternating couplings in stage 3
+------------------------------------
+
+The first unit pattern balanced neighbours only over both directions together. With stage 3's wide column gap only the vertical neighbours couple, and its couplings alternated between 37.9 and 43.7 fF. The pattern is now balanced in each direction on its own.
+
+5.6 Metal3 notch at a band line
+-------------------------------
+
+The via pads of a TopMetal2 stack and a resistor stub sat side by side on one band line and left a notch that failed M3.b. Band lines get no Metal3 pads, because the line itself gives the enclosure.
+
+5.7 Coupling from the resistor stubs
+------------------------------------
+
+The rising resistor stubs coupled sideways in the order of the resistor row, and left the 270 to 0 coupling about 0.4 fF low. A vss stub now stands between every two stubs.
+
+5.8 Magic ended without a GDS
+-----------------------------
+
+On a Tcl error Magic exits with code 0 and writes no GDS, so make went on with the old file. The layout rule now removes the GDS first and checks that it exists afterwards.
