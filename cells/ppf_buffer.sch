@@ -14,11 +14,11 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=out_n}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=pbias}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vg_buf}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cp model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-T {8 pF: high-pass 0.19 MHz with 80 k at typical} 40 40 0 0 0.2 0.2 {}
+T {8 pF: high-pass 0.19 MHz with 95 k at typical} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate_p}
 C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=Rp w=0.5u l=29.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {80 k rhigh: corner under 0.5 MHz at every corner} 440 40 0 0 0.2 0.2 {}
+T {95 k rhigh at typical: corner under 0.5 MHz at every corner} 440 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=gate_p}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=vg_buf}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MFp l=0.2u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -34,11 +34,11 @@ C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 1220 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l12 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=Cn model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-T {8 pF: high-pass 0.19 MHz with 80 k at typical} 1640 40 0 0 0.2 0.2 {}
+T {8 pF: high-pass 0.19 MHz with 95 k at typical} 1640 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -30 0 0 {name=l13 lab=in_n}
 C {lab_pin.sym} 1600 30 0 0 {name=l14 lab=gate_n}
 C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=Rn w=0.5u l=29.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {80 k rhigh: corner under 0.5 MHz at every corner} 40 340 0 0 0.2 0.2 {}
+T {95 k rhigh at typical: corner under 0.5 MHz at every corner} 40 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 270 0 0 {name=l15 lab=gate_n}
 C {lab_pin.sym} 0 330 0 0 {name=l16 lab=vg_buf}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MFn l=0.2u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}

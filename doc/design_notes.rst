@@ -30,7 +30,7 @@ ntail was the core current plus Vgs/R from a 2/1 um diode (MN3). That diode ran 
 1.5 vg_buf settled in 3.2 us at slow_cold
 -----------------------------------------
 
-After power-up the four coupling networks of the buffers discharge through their 80 kohm bias resistors into vg_buf. With rhigh at its cold, worst-case value this took several microseconds. The current flowed through the replica follower and changed the current in RC, which sets V_cs, so vg_buf moved by 30 mV. The replica follower now runs at a quarter of a buffer follower's current, and V_cs is made by 100 uA through 2.7 kohm, so the same disturbance moves vg_buf by a few millivolts.
+After power-up the four coupling networks of the buffers discharge through their rhigh bias resistors (95 kohm at typical) into vg_buf. With rhigh at its cold, worst-case value this took several microseconds. The current flowed through the replica follower and changed the current in RC, which sets V_cs, so vg_buf moved by 30 mV. The replica follower now runs at a quarter of a buffer follower's current, and V_cs is made by 100 uA through 2.7 kohm, so the same disturbance moves vg_buf by a few millivolts.
 
 1.6 V_cs followed the supply
 ----------------------------
