@@ -20,10 +20,10 @@ Two commands do all the set-up on a fresh machine of this kind and run the work.
 
 | Command | What it does |
 |---|---|
-| `make results` | Main job. Installs the Python packages, netlists the leaf cells and runs every testbench on the whole filter at the typical corner, printing each figure against its limit. |
+| `make results` | Main job. Sets up the Python environment, netlists the leaf cells, draws the RCPF core and runs every testbench on the whole filter at the typical corner, with the core extracted, printing each figure against its limit. |
 | `make test` | Tests. The same set-up, then the measurement code's pytest cases, then `signoff run` on every configuration in `signoff/`, then the pending list `signoff/pending`. CI runs this through `.ci/run`. |
 
-The project needs ngspice 45, xschem, GNU make, Python 3 with pip, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this workplace. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the IP is not signed off yet. `make crossings` runs the corner crossings outside CI.
+The project needs ngspice 45, xschem, Magic 8.3, GNU make, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this workplace. The set-up makes a virtual environment in `build/venv` (installing Debian's python3-venv where it is missing) and installs numpy, pytest and the klayout module into it. Every Python step runs from there. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the IP is not signed off yet. `make crossings` runs the corner crossings outside CI, and `make layout-plot` redraws the layout picture `doc/ppf_rcpf_layout.png` from the built GDS.
 
 ## 2. Results
 
@@ -71,9 +71,10 @@ The typical figures are compared below with the budgets of the architecture ("wa
 |---|---|
 | `cells/` | Leaf cells as xschem schematics: ppf_bias, ppf_buffer, ppf_rcpf, ppf_outstage |
 | `spice/` | Top level ppf_top, hand-written SPICE |
-| `benches/` | ngspice testbenches ac, noise, thd, startup and function, and their shared fixture |
+| `benches/` | ngspice testbenches ac, noise, thd, startup and function, and their shared fixture, and rcpf for the drawn core alone |
 | `measure/` | Measurement code run after each bench (superposition, noise referral, THD, headroom, start-up, function) |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `layout/` | Magic Tcl script that draws the RCPF core, and the EXTBlock step for its GDS |
+| `signoff/` | Sign-off configurations of the whole filter (polyphase.toml) and of the drawn core (ppf_rcpf.toml), the locked limits and the pending list |
 | `sweeps/` | Configurations run outside CI (the corner crossings) |
 | `tests/` | pytest cases, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review, design notes and operating points |
+| `doc/` | Design review, design notes, operating points, and the layout picture with the script that makes it |
