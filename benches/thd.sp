@@ -23,7 +23,9 @@ save @n.xdut.xbuf_i.xmcp.nsg13_lv_pmos[vsat] @n.xdut.xbuf_i.xmcn.nsg13_lv_pmos[v
 save @n.xdut.xbuf_i.xmfp.nsg13_lv_pmos[vsat] @n.xdut.xbuf_i.xmfn.nsg13_lv_pmos[vsat] @n.xdut.xbuf_q.xmfp.nsg13_lv_pmos[vsat] @n.xdut.xbuf_q.xmfn.nsg13_lv_pmos[vsat]
 save @n.xdut.xout_i.xm1.nsg13_lv_nmos[vsat] @n.xdut.xout_i.xm2.nsg13_lv_nmos[vsat] @n.xdut.xout_q.xm1.nsg13_lv_nmos[vsat] @n.xdut.xout_q.xm2.nsg13_lv_nmos[vsat]
 save @n.xdut.xout_i.xm3.nsg13_lv_nmos[vsat] @n.xdut.xout_i.xm4.nsg13_lv_nmos[vsat] @n.xdut.xout_q.xm3.nsg13_lv_nmos[vsat] @n.xdut.xout_q.xm4.nsg13_lv_nmos[vsat]
-save @n.xdut.xbias.xmn2.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmp2.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmp3.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmp4.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmn4.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn6.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmp6.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmn7.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn8.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn2c.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn7c.nsg13_lv_nmos[vsat]
+save @n.xdut.xbias.xmn2.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn2c.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmp2.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmp3.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmp4.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmp15.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmn6.nsg13_lv_nmos[vsat]
+save @n.xdut.xbias.xmn7.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn7c.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn8.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn9.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn9c.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmp8.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmn10.nsg13_lv_nmos[vsat]
+save @n.xdut.xbias.xmp11.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmn12.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmn13.nsg13_lv_nmos[vsat] @n.xdut.xbias.xmp13.nsg13_lv_pmos[vsat] @n.xdut.xbias.xmp14.nsg13_lv_pmos[vsat]
 save v(xdut.o0) v(xdut.o90) v(xdut.o180) v(xdut.o270) v(vdd)
 tran 0.5n 5.2u 0 0.5n uic
 linearize
@@ -49,20 +51,28 @@ let m_tail_2         = @n.xdut.xout_i.xm4.nsg13_lv_nmos[vsat]
 let m_tail_3         = @n.xdut.xout_q.xm3.nsg13_lv_nmos[vsat]
 let m_tail_4         = @n.xdut.xout_q.xm4.nsg13_lv_nmos[vsat]
 let m_bias_1         = @n.xdut.xbias.xmn2.nsg13_lv_nmos[vsat]
-let m_bias_2         = @n.xdut.xbias.xmp2.nsg13_lv_pmos[vsat]
-let m_bias_3         = @n.xdut.xbias.xmp3.nsg13_lv_pmos[vsat]
-let m_bias_4         = @n.xdut.xbias.xmp4.nsg13_lv_pmos[vsat]
-let m_bias_5         = @n.xdut.xbias.xmn4.nsg13_lv_nmos[vsat]
-let m_bias_6         = @n.xdut.xbias.xmn6.nsg13_lv_nmos[vsat]
-let m_bias_7         = @n.xdut.xbias.xmp6.nsg13_lv_pmos[vsat]
+let m_bias_2         = @n.xdut.xbias.xmn2c.nsg13_lv_nmos[vsat]
+let m_bias_3         = @n.xdut.xbias.xmp2.nsg13_lv_pmos[vsat]
+let m_bias_4         = @n.xdut.xbias.xmp3.nsg13_lv_pmos[vsat]
+let m_bias_5         = @n.xdut.xbias.xmp4.nsg13_lv_pmos[vsat]
+let m_bias_6         = @n.xdut.xbias.xmp15.nsg13_lv_pmos[vsat]
+let m_bias_7         = @n.xdut.xbias.xmn6.nsg13_lv_nmos[vsat]
 let m_bias_8         = @n.xdut.xbias.xmn7.nsg13_lv_nmos[vsat]
-let m_bias_9         = @n.xdut.xbias.xmn8.nsg13_lv_nmos[vsat]
-let m_bias_10        = @n.xdut.xbias.xmn2c.nsg13_lv_nmos[vsat]
-let m_bias_11        = @n.xdut.xbias.xmn7c.nsg13_lv_nmos[vsat]
+let m_bias_9         = @n.xdut.xbias.xmn7c.nsg13_lv_nmos[vsat]
+let m_bias_10        = @n.xdut.xbias.xmn8.nsg13_lv_nmos[vsat]
+let m_bias_11        = @n.xdut.xbias.xmn9.nsg13_lv_nmos[vsat]
+let m_bias_12        = @n.xdut.xbias.xmn9c.nsg13_lv_nmos[vsat]
+let m_bias_13        = @n.xdut.xbias.xmp8.nsg13_lv_pmos[vsat]
+let m_bias_14        = @n.xdut.xbias.xmn10.nsg13_lv_nmos[vsat]
+let m_bias_15        = @n.xdut.xbias.xmp11.nsg13_lv_pmos[vsat]
+let m_bias_16        = @n.xdut.xbias.xmn12.nsg13_lv_nmos[vsat]
+let m_bias_17        = @n.xdut.xbias.xmn13.nsg13_lv_nmos[vsat]
+let m_bias_18        = @n.xdut.xbias.xmp13.nsg13_lv_pmos[vsat]
+let m_bias_19        = @n.xdut.xbias.xmp14.nsg13_lv_pmos[vsat]
 let rcpf_cm   = (v(xdut.o0) + v(xdut.o90) + v(xdut.o180) + v(xdut.o270)) / 4
 let output_cm = (v(out_i_p) + v(out_i_n) + v(out_q_p) + v(out_q_n)) / 4
 let supply    = v(vdd)
-wrdata headroom.dat m_buffer_cs_1 m_buffer_cs_2 m_buffer_cs_3 m_buffer_cs_4 m_follower_1 m_follower_2 m_follower_3 m_follower_4 m_pair_1 m_pair_2 m_pair_3 m_pair_4 m_tail_1 m_tail_2 m_tail_3 m_tail_4 m_bias_1 m_bias_2 m_bias_3 m_bias_4 m_bias_5 m_bias_6 m_bias_7 m_bias_8 m_bias_9 m_bias_10 m_bias_11 rcpf_cm output_cm supply
+wrdata headroom.dat m_buffer_cs_1 m_buffer_cs_2 m_buffer_cs_3 m_buffer_cs_4 m_follower_1 m_follower_2 m_follower_3 m_follower_4 m_pair_1 m_pair_2 m_pair_3 m_pair_4 m_tail_1 m_tail_2 m_tail_3 m_tail_4 m_bias_1 m_bias_2 m_bias_3 m_bias_4 m_bias_5 m_bias_6 m_bias_7 m_bias_8 m_bias_9 m_bias_10 m_bias_11 m_bias_12 m_bias_13 m_bias_14 m_bias_15 m_bias_16 m_bias_17 m_bias_18 m_bias_19 rcpf_cm output_cm supply
 
 .endc
 

@@ -4,183 +4,337 @@ K {}
 V {}
 S {}
 E {}
-T {ppf_bias.sch: constant-gm bias, start-up and replica follower} -400 -520 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=pbias}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=ntail}
-C {iopin.sym} -400 -240 0 0 {name=p5 lab=vg_buf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=8u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 20/8: core unit, 12.5 uA; long L for low DIBL} 40 40 0 0 0.2 0.2 {}
+T {------------------------------------------------------------
+ ppf_bias.sch  constant-gm core, Vbe/R blend and replicas
+------------------------------------------------------------} -400 -560 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -440 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -400 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=pbias}
+C {iopin.sym} -400 -320 0 0 {name=p4 lab=ntail}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=vg_buf}
+C {iopin.sym} -400 -240 0 0 {name=p6 lab=vg_pair}
+
+T {beta-multiplier core} -200 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=4u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 40/4: core unit, 12.5 uA; L 4 keeps DIBL low at a low knee} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ng}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ng}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=8u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {K = 8 against MN1: ln K sets I Rb, so supply drift is small} 440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=4u w=320u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {K = 8 against MN1: ln K sets the drop on Rb} 440 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=d2}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=ng}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=rb}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RB w=1u l=37u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Rb 9.6 k sets 12.5 uA, 120 mV} 840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RB w=1u l=21u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rb 5.5 k: 12.5 uA with the cascode bias current} 840 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=rb}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=1.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W/L 40/1.5: core mirror, low Vsg leaves the cascode room at 1.08 V} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=1.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 120/1.5: low Vsg leaves MN2 and MN2C room at 1.08 V} 1240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 30 0 0 {name=l11 lab=pg}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=pg}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=1.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W/L 40/1.5: core mirror, low Vsg leaves the cascode room at 1.08 V} 1640 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 30 0 0 {name=l15 lab=ngc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2 l=1.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 120/1.5: as MP1} 1640 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 30 0 0 {name=l15 lab=ng}
 C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=pg}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MS1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {start sense, W/L 0.5/10: weak, so little current leaves pg while running} 40 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 330 0 0 {name=l19 lab=start}
-C {lab_pin.sym} -20 300 0 0 {name=l20 lab=ng}
-C {lab_pin.sym} 20 270 0 0 {name=l21 lab=pg}
-C {lab_pin.sym} 20 300 0 0 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MS2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clears start when the core runs, 20x MS1} 440 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 270 0 0 {name=l23 lab=start}
-C {lab_pin.sym} 380 300 0 0 {name=l24 lab=ng}
-C {lab_pin.sym} 420 330 0 0 {name=l25 lab=vss}
-C {lab_pin.sym} 420 300 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MS3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {start-up kick from pg into ng} 840 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 270 0 0 {name=l27 lab=pg}
-C {lab_pin.sym} 780 300 0 0 {name=l28 lab=start}
-C {lab_pin.sym} 820 330 0 0 {name=l29 lab=ng}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN2C l=1u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode: MN2 drain no longer follows vdd} 40 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 270 0 0 {name=l19 lab=pg}
+C {lab_pin.sym} -20 300 0 0 {name=l20 lab=ngc}
+C {lab_pin.sym} 20 330 0 0 {name=l21 lab=d2}
+C {lab_pin.sym} 20 300 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MP3 l=1.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/4 core into MN3} 440 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 330 0 0 {name=l23 lab=ngc}
+C {lab_pin.sym} 380 300 0 0 {name=l24 lab=pg}
+C {lab_pin.sym} 420 270 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 420 300 0 0 {name=l26 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MN3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode bias diode on rb: MN2 keeps Vgs(MN3) - Vgs(MN2C) over rb} 840 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 270 0 0 {name=l27 lab=ngc}
+C {lab_pin.sym} 780 300 0 0 {name=l28 lab=ngc}
+C {lab_pin.sym} 820 330 0 0 {name=l29 lab=rb}
 C {lab_pin.sym} 820 300 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP3 l=1.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {3 x core into the Vgs/R node, L as mirror} 1240 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 330 0 0 {name=l31 lab=vgs_ref}
-C {lab_pin.sym} 1180 300 0 0 {name=l32 lab=pg}
-C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 1220 300 0 0 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MN3 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 20/1: weak inversion, where Vgs falls with temperature} 1640 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 270 0 0 {name=l35 lab=vgs_ref}
-C {lab_pin.sym} 1580 300 0 0 {name=l36 lab=vgs_ref}
-C {lab_pin.sym} 1620 330 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 1620 300 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RV w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Vgs/R current, 22 uA: CTAT part of ntail} 40 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 570 0 0 {name=l39 lab=vgs_ref}
-C {lab_pin.sym} 0 630 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP4 l=1.5u w=130u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {3.25 x core into ntail: leaves 0.25 x core PTAT in it} 440 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 630 0 0 {name=l41 lab=ntail}
-C {lab_pin.sym} 380 600 0 0 {name=l42 lab=pg}
-C {lab_pin.sym} 420 570 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 420 600 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MN4 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MN3, subtracted at ntail} 840 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 570 0 0 {name=l45 lab=ntail}
-C {lab_pin.sym} 780 600 0 0 {name=l46 lab=vgs_ref}
-C {lab_pin.sym} 820 630 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 820 600 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MN5 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ntail unit 8/0.5 ng 4: 25 uA, finger as the output tails} 1240 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 570 0 0 {name=l49 lab=ntail}
-C {lab_pin.sym} 1180 600 0 0 {name=l50 lab=ntail}
-C {lab_pin.sym} 1220 630 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 1220 600 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MN6 l=8u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.9 x core into the pbias diode: the buffers land near 250 uA with their DIBL} 1640 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 570 0 0 {name=l53 lab=pbias}
-C {lab_pin.sym} 1580 600 0 0 {name=l54 lab=ng}
-C {lab_pin.sym} 1620 630 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1620 600 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MP5 l=0.5u w=45u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {3 buffer current-source fingers, 11 uA} 40 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 930 0 0 {name=l57 lab=pbias}
-C {lab_pin.sym} -20 900 0 0 {name=l58 lab=pbias}
-C {lab_pin.sym} 20 870 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 20 900 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MP6 l=0.5u w=180u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica of buffer current source, 4 x MP5} 440 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 930 0 0 {name=l61 lab=vs_rep}
-C {lab_pin.sym} 380 900 0 0 {name=l62 lab=pbias}
-C {lab_pin.sym} 420 870 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 420 900 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=RC w=1u l=10.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {V_cs = 100 uA x 2.7 k, 0.27 V: buffer sources keep 50 mV at peak} 840 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 870 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 800 930 0 0 {name=l66 lab=vs_rep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MN7 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {4 ntail units, 100 uA: low RC keeps V_cs stiff} 1240 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 870 0 0 {name=l67 lab=x7}
-C {lab_pin.sym} 1180 900 0 0 {name=l68 lab=ntail}
-C {lab_pin.sym} 1220 930 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 1220 900 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MF l=0.2u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1/5 replica of buffer follower: stiff vg_buf for fast settling} 1640 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 930 0 0 {name=l71 lab=vg_buf}
-C {lab_pin.sym} 1580 900 0 0 {name=l72 lab=vg_buf}
-C {lab_pin.sym} 1620 870 0 0 {name=l73 lab=vs_rep}
-C {lab_pin.sym} 1620 900 0 0 {name=l74 lab=vs_rep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MN8 l=8u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica follower current, 4 x 0.9 x core} 40 1240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1170 0 0 {name=l75 lab=vg_buf}
-C {lab_pin.sym} -20 1200 0 0 {name=l76 lab=ng}
-C {lab_pin.sym} 20 1230 0 0 {name=l77 lab=vss}
-C {lab_pin.sym} 20 1200 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=C900 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l79 lab=ng}
-C {lab_pin.sym} 0 1630 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1600 0 0 {name=C901 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 1570 0 0 {name=l81 lab=pg}
-C {lab_pin.sym} 200 1630 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1600 0 0 {name=C902 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 1570 0 0 {name=l83 lab=rb}
-C {lab_pin.sym} 400 1630 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1600 0 0 {name=C903 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 1570 0 0 {name=l85 lab=start}
-C {lab_pin.sym} 600 1630 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1600 0 0 {name=C904 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 800 1570 0 0 {name=l87 lab=vgs_ref}
-C {lab_pin.sym} 800 1630 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1600 0 0 {name=C905 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1000 1570 0 0 {name=l89 lab=ntail}
-C {lab_pin.sym} 1000 1630 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1600 0 0 {name=C906 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 1570 0 0 {name=l91 lab=pbias}
-C {lab_pin.sym} 1200 1630 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 1600 0 0 {name=C907 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1400 1570 0 0 {name=l93 lab=vs_rep}
-C {lab_pin.sym} 1400 1630 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=C908 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1720 0 0 {name=l95 lab=vg_buf}
-C {lab_pin.sym} 0 1780 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN1C l=1u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode bias diode, 1.25 x MN2C: splits the room between MN2 and MN2C} 2040 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -30 0 0 {name=l200 lab=ngc}
-C {lab_pin.sym} 1980 0 0 0 {name=l201 lab=ngc}
-C {lab_pin.sym} 2020 30 0 0 {name=l202 lab=ng}
-C {lab_pin.sym} 2020 0 0 0 {name=l203 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MN2C l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode: holds MN2 drain at ng, so Vds no longer tracks vdd} 2440 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 -30 0 0 {name=l204 lab=pg}
-C {lab_pin.sym} 2380 0 0 0 {name=l205 lab=ngc}
-C {lab_pin.sym} 2420 30 0 0 {name=l206 lab=d2}
-C {lab_pin.sym} 2420 0 0 0 {name=l207 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1600 0 0 {name=C909 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 1570 0 0 {name=l208 lab=ngc}
-C {lab_pin.sym} 1600 1630 0 0 {name=l209 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1600 0 0 {name=C910 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 1570 0 0 {name=l210 lab=d2}
-C {lab_pin.sym} 1800 1630 0 0 {name=l211 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MN7C l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode on ngc: MN7 drain stays near the diode's Vds, so V_cs ignores vdd} 2040 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 870 0 0 {name=l212 lab=vs_rep}
-C {lab_pin.sym} 1980 900 0 0 {name=l213 lab=ngc}
-C {lab_pin.sym} 2020 930 0 0 {name=l214 lab=x7}
-C {lab_pin.sym} 2020 900 0 0 {name=l215 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1600 0 0 {name=C911 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 1570 0 0 {name=l216 lab=x7}
-C {lab_pin.sym} 2000 1630 0 0 {name=l217 lab=vss}
+
+T {core start-up} -200 680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MS1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {start sense, W/L 0.5/10: weak, so little current leaves pg while running} 40 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 830 0 0 {name=l31 lab=start}
+C {lab_pin.sym} -20 800 0 0 {name=l32 lab=ng}
+C {lab_pin.sym} 20 770 0 0 {name=l33 lab=pg}
+C {lab_pin.sym} 20 800 0 0 {name=l34 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears start when the core runs, 20x MS1} 440 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 770 0 0 {name=l35 lab=start}
+C {lab_pin.sym} 380 800 0 0 {name=l36 lab=ng}
+C {lab_pin.sym} 420 830 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 420 800 0 0 {name=l38 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MS3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start-up kick from pg into ng} 840 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 770 0 0 {name=l39 lab=pg}
+C {lab_pin.sym} 780 800 0 0 {name=l40 lab=start}
+C {lab_pin.sym} 820 830 0 0 {name=l41 lab=ng}
+C {lab_pin.sym} 820 800 0 0 {name=l42 lab=vss}
+
+T {Vbe/R current} -200 1180 0 0 0.3 0.3 {}
+C {sg13g2_pr/pnpMPA.sym} 0 1300 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=2.5e-6 l=4e-6 m=1}
+T {substrate pnp, 10 um2: Vbe 0.58 V at 125 C to 0.87 V at -40 C} 40 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1330 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} -20 1300 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 20 1270 0 0 {name=l45 lab=ea}
+C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=RV w=0.5u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RV 93 k: Vbe/RV is the CTAT part of ntail} 440 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 1270 0 0 {name=l46 lab=eb}
+C {lab_pin.sym} 400 1330 0 0 {name=l47 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MP10 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {with MP11 holds eb at ea; W 120 for low Vsg at 125 C} 840 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1330 0 0 {name=l48 lab=gp}
+C {lab_pin.sym} 780 1300 0 0 {name=l49 lab=gp}
+C {lab_pin.sym} 820 1270 0 0 {name=l50 lab=ea}
+C {lab_pin.sym} 820 1300 0 0 {name=l51 lab=ea}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MP11 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MP10, bulk on its source} 1240 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1330 0 0 {name=l52 lab=gn}
+C {lab_pin.sym} 1180 1300 0 0 {name=l53 lab=gp}
+C {lab_pin.sym} 1220 1270 0 0 {name=l54 lab=eb}
+C {lab_pin.sym} 1220 1300 0 0 {name=l55 lab=eb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MN11 l=2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 40/2: mirror of the loop current} 1640 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1270 0 0 {name=l56 lab=gn}
+C {lab_pin.sym} 1580 1300 0 0 {name=l57 lab=gn}
+C {lab_pin.sym} 1620 1330 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 1620 1300 0 0 {name=l59 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MN12 l=2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MN11: gives MP10 the current of MP11} 40 1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1570 0 0 {name=l60 lab=gp}
+C {lab_pin.sym} -20 1600 0 0 {name=l61 lab=gn}
+C {lab_pin.sym} 20 1630 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 20 1600 0 0 {name=l63 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MN13 l=2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MN11: takes the loop current back out of ntail} 440 1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1570 0 0 {name=l64 lab=ntail}
+C {lab_pin.sym} 380 1600 0 0 {name=l65 lab=gn}
+C {lab_pin.sym} 420 1630 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 420 1600 0 0 {name=l67 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MN14 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one ntail unit: the feed follows ntail, so the loop current stays small} 840 1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1570 0 0 {name=l68 lab=pf}
+C {lab_pin.sym} 780 1600 0 0 {name=l69 lab=ntail}
+C {lab_pin.sym} 820 1630 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 820 1600 0 0 {name=l71 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MP12 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {feed mirror, L 2 for a high output resistance} 1240 1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1630 0 0 {name=l72 lab=pf}
+C {lab_pin.sym} 1180 1600 0 0 {name=l73 lab=pf}
+C {lab_pin.sym} 1220 1570 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 1220 1600 0 0 {name=l75 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=MP13 l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.25 x feed into Q1} 1640 1640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1630 0 0 {name=l76 lab=ea}
+C {lab_pin.sym} 1580 1600 0 0 {name=l77 lab=pf}
+C {lab_pin.sym} 1620 1570 0 0 {name=l78 lab=vdd}
+C {lab_pin.sym} 1620 1600 0 0 {name=l79 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MP14 l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.25 x feed into RV and MP11} 40 1940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1930 0 0 {name=l80 lab=eb}
+C {lab_pin.sym} -20 1900 0 0 {name=l81 lab=pf}
+C {lab_pin.sym} 20 1870 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 20 1900 0 0 {name=l83 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1900 0 0 {name=MP15 l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of MP14: with MN13 puts Vbe/RV into ntail} 440 1940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1930 0 0 {name=l84 lab=ntail}
+C {lab_pin.sym} 380 1900 0 0 {name=l85 lab=pf}
+C {lab_pin.sym} 420 1870 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 420 1900 0 0 {name=l87 lab=vdd}
+
+T {Vbe/R start-up} -200 2280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MS4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.1 x feed: holds sv high while the loop is off} 40 2440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2430 0 0 {name=l88 lab=sv}
+C {lab_pin.sym} -20 2400 0 0 {name=l89 lab=pf}
+C {lab_pin.sym} 20 2370 0 0 {name=l90 lab=vdd}
+C {lab_pin.sym} 20 2400 0 0 {name=l91 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MS5 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears sv once the loop carries 0.1 x feed} 440 2440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2370 0 0 {name=l92 lab=sv}
+C {lab_pin.sym} 380 2400 0 0 {name=l93 lab=gn}
+C {lab_pin.sym} 420 2430 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 420 2400 0 0 {name=l95 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MS6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start-up kick: pulls gp down} 840 2440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2370 0 0 {name=l96 lab=gp}
+C {lab_pin.sym} 780 2400 0 0 {name=l97 lab=sv}
+C {lab_pin.sym} 820 2430 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 820 2400 0 0 {name=l99 lab=vss}
+
+T {ntail} -200 2780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2900 0 0 {name=MP4 l=1.5u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.42 x core: PTAT part of ntail} 40 2940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2930 0 0 {name=l100 lab=ntc}
+C {lab_pin.sym} -20 2900 0 0 {name=l101 lab=pg}
+C {lab_pin.sym} 20 2870 0 0 {name=l102 lab=vdd}
+C {lab_pin.sym} 20 2900 0 0 {name=l103 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2900 0 0 {name=MN4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode bias diode at the density of MN7C} 440 2940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2870 0 0 {name=l104 lab=ntc}
+C {lab_pin.sym} 380 2900 0 0 {name=l105 lab=ntc}
+C {lab_pin.sym} 420 2930 0 0 {name=l106 lab=ntail}
+C {lab_pin.sym} 420 2900 0 0 {name=l107 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2900 0 0 {name=MN5 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ntail unit 6/2: 13.5 uA, finger as the output tails} 840 2940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2870 0 0 {name=l108 lab=ntail}
+C {lab_pin.sym} 780 2900 0 0 {name=l109 lab=ntail}
+C {lab_pin.sym} 820 2930 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 820 2900 0 0 {name=l111 lab=vss}
+
+T {follower bias and replica follower} -200 3280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MN6 l=4u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.9 x core into the pbias diode} 40 3440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3370 0 0 {name=l112 lab=pbias}
+C {lab_pin.sym} -20 3400 0 0 {name=l113 lab=ng}
+C {lab_pin.sym} 20 3430 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 20 3400 0 0 {name=l115 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3400 0 0 {name=MP5 l=0.5u w=45u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3 buffer current-source fingers, 11 uA} 440 3440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 3430 0 0 {name=l116 lab=pbias}
+C {lab_pin.sym} 380 3400 0 0 {name=l117 lab=pbias}
+C {lab_pin.sym} 420 3370 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} 420 3400 0 0 {name=l119 lab=vdd}
+C {sg13g2_pr/rppd.sym} 800 3400 0 0 {name=RC w=1u l=7.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {V_cs = (8 units + 3.6 core) x 1.9 k: rises with the follower current} 840 3440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 3370 0 0 {name=l120 lab=vdd}
+C {lab_pin.sym} 800 3430 0 0 {name=l121 lab=vs_rep}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3400 0 0 {name=MN7 l=2u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 ntail units into RC} 1240 3440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3370 0 0 {name=l122 lab=x7}
+C {lab_pin.sym} 1180 3400 0 0 {name=l123 lab=ntail}
+C {lab_pin.sym} 1220 3430 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 1220 3400 0 0 {name=l125 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3400 0 0 {name=MN7C l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode on ntc: MN7 drain sits at ntail} 1640 3440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 3370 0 0 {name=l126 lab=vs_rep}
+C {lab_pin.sym} 1580 3400 0 0 {name=l127 lab=ntc}
+C {lab_pin.sym} 1620 3430 0 0 {name=l128 lab=x7}
+C {lab_pin.sym} 1620 3400 0 0 {name=l129 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3700 0 0 {name=MF l=0.2u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/5 replica of buffer follower: stiff vg_buf for fast settling} 40 3740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3730 0 0 {name=l130 lab=vg_buf}
+C {lab_pin.sym} -20 3700 0 0 {name=l131 lab=vg_buf}
+C {lab_pin.sym} 20 3670 0 0 {name=l132 lab=vs_rep}
+C {lab_pin.sym} 20 3700 0 0 {name=l133 lab=vs_rep}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3700 0 0 {name=MN8 l=4u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica follower current, 3.6 x core} 440 3740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 3670 0 0 {name=l134 lab=vg_buf}
+C {lab_pin.sym} 380 3700 0 0 {name=l135 lab=ng}
+C {lab_pin.sym} 420 3730 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} 420 3700 0 0 {name=l137 lab=vss}
+
+T {output-stage gate bias} -200 4080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MN9 l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 ntail units for the pair replica} 40 4240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 4170 0 0 {name=l138 lab=x9}
+C {lab_pin.sym} -20 4200 0 0 {name=l139 lab=ntail}
+C {lab_pin.sym} 20 4230 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 20 4200 0 0 {name=l141 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4200 0 0 {name=MN9C l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode on ntc, density of MN7C} 440 4240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 4170 0 0 {name=l142 lab=p7}
+C {lab_pin.sym} 380 4200 0 0 {name=l143 lab=ntc}
+C {lab_pin.sym} 420 4230 0 0 {name=l144 lab=x9}
+C {lab_pin.sym} 420 4200 0 0 {name=l145 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 4200 0 0 {name=MP7 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica current mirror} 840 4240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 4230 0 0 {name=l146 lab=p7}
+C {lab_pin.sym} 780 4200 0 0 {name=l147 lab=p7}
+C {lab_pin.sym} 820 4170 0 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 820 4200 0 0 {name=l149 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4200 0 0 {name=MP8 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MP7: W 120 keeps its knee under vdd - vg_pair} 1240 4240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 4230 0 0 {name=l150 lab=vg_pair}
+C {lab_pin.sym} 1180 4200 0 0 {name=l151 lab=p7}
+C {lab_pin.sym} 1220 4170 0 0 {name=l152 lab=vdd}
+C {lab_pin.sym} 1220 4200 0 0 {name=l153 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4200 0 0 {name=MN10 l=0.15u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair replica at the pair's current density} 1640 4240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 4170 0 0 {name=l154 lab=vg_pair}
+C {lab_pin.sym} 1580 4200 0 0 {name=l155 lab=vg_pair}
+C {lab_pin.sym} 1620 4230 0 0 {name=l156 lab=xr}
+C {lab_pin.sym} 1620 4200 0 0 {name=l157 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 4500 0 0 {name=RR w=1u l=54u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RR 14 k: tail drains 0.33 V over vss, as tail current x rppd} 40 4540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 4470 0 0 {name=l158 lab=xr}
+C {lab_pin.sym} 0 4530 0 0 {name=l159 lab=vss}
+
+T {wire loads} -200 4880 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 5000 0 0 {name=C900 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 4970 0 0 {name=l160 lab=ng}
+C {lab_pin.sym} 0 5030 0 0 {name=l161 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 5000 0 0 {name=C901 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 200 4970 0 0 {name=l162 lab=pg}
+C {lab_pin.sym} 200 5030 0 0 {name=l163 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 5000 0 0 {name=C902 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 4970 0 0 {name=l164 lab=rb}
+C {lab_pin.sym} 400 5030 0 0 {name=l165 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 5000 0 0 {name=C903 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 4970 0 0 {name=l166 lab=d2}
+C {lab_pin.sym} 600 5030 0 0 {name=l167 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 5000 0 0 {name=C904 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 800 4970 0 0 {name=l168 lab=ngc}
+C {lab_pin.sym} 800 5030 0 0 {name=l169 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 5000 0 0 {name=C905 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1000 4970 0 0 {name=l170 lab=start}
+C {lab_pin.sym} 1000 5030 0 0 {name=l171 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 5000 0 0 {name=C906 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 4970 0 0 {name=l172 lab=ea}
+C {lab_pin.sym} 1200 5030 0 0 {name=l173 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 5000 0 0 {name=C907 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1400 4970 0 0 {name=l174 lab=eb}
+C {lab_pin.sym} 1400 5030 0 0 {name=l175 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 5150 0 0 {name=C908 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 5120 0 0 {name=l176 lab=gp}
+C {lab_pin.sym} 0 5180 0 0 {name=l177 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 5150 0 0 {name=C909 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 200 5120 0 0 {name=l178 lab=gn}
+C {lab_pin.sym} 200 5180 0 0 {name=l179 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 5150 0 0 {name=C910 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 400 5120 0 0 {name=l180 lab=pf}
+C {lab_pin.sym} 400 5180 0 0 {name=l181 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 5150 0 0 {name=C911 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 600 5120 0 0 {name=l182 lab=sv}
+C {lab_pin.sym} 600 5180 0 0 {name=l183 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 5150 0 0 {name=C912 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 800 5120 0 0 {name=l184 lab=ntc}
+C {lab_pin.sym} 800 5180 0 0 {name=l185 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 5150 0 0 {name=C913 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 1000 5120 0 0 {name=l186 lab=ntail}
+C {lab_pin.sym} 1000 5180 0 0 {name=l187 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 5150 0 0 {name=C914 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 5120 0 0 {name=l188 lab=pbias}
+C {lab_pin.sym} 1200 5180 0 0 {name=l189 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 5150 0 0 {name=C915 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1400 5120 0 0 {name=l190 lab=vs_rep}
+C {lab_pin.sym} 1400 5180 0 0 {name=l191 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 5300 0 0 {name=C916 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 5270 0 0 {name=l192 lab=x7}
+C {lab_pin.sym} 0 5330 0 0 {name=l193 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 5300 0 0 {name=C917 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 5270 0 0 {name=l194 lab=vg_buf}
+C {lab_pin.sym} 200 5330 0 0 {name=l195 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 5300 0 0 {name=C918 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 400 5270 0 0 {name=l196 lab=x9}
+C {lab_pin.sym} 400 5330 0 0 {name=l197 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 5300 0 0 {name=C919 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 600 5270 0 0 {name=l198 lab=p7}
+C {lab_pin.sym} 600 5330 0 0 {name=l199 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 5300 0 0 {name=C920 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 800 5270 0 0 {name=l200 lab=vg_pair}
+C {lab_pin.sym} 800 5330 0 0 {name=l201 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 5300 0 0 {name=C921 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1000 5270 0 0 {name=l202 lab=xr}
+C {lab_pin.sym} 1000 5330 0 0 {name=l203 lab=vss}

@@ -11,6 +11,7 @@ ROOT     = Path(__file__).resolve().parents[1]
 CELLS    = ("ppf_bias", "ppf_buffer", "ppf_rcpf", "ppf_outstage")
 MOS      = {"sg13_lv_nmos", "sg13_lv_pmos"}
 PASSIVE  = {"rppd", "rhigh", "cap_cmim"}
+BIPOLAR  = {"pnpMPA"}
 WIRE     = "cparasitic"
 SUPPLIES = {"vdd", "vss"}
 
@@ -38,7 +39,7 @@ def test_only_kit_devices(cell):
     for fields in instances(cell):
         assert fields[0][0] in "Xx", f"{cell}: {fields[0]} is an ideal element"
         _, model, _ = split(fields)
-        assert model in MOS | PASSIVE | {WIRE}, f"{cell}: {fields[0]} uses {model}"
+        assert model in MOS | PASSIVE | BIPOLAR | {WIRE}, f"{cell}: {fields[0]} uses {model}"
 
 
 @pytest.mark.parametrize("cell", CELLS)
