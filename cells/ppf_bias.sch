@@ -83,22 +83,22 @@ C {lab_pin.sym} 820 830 0 0 {name=l41 lab=ng}
 C {lab_pin.sym} 820 800 0 0 {name=l42 lab=vss}
 
 T {Vbe/R current} -200 1180 0 0 0.3 0.3 {}
-C {sg13g2_pr/pnpMPA.sym} 0 1300 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=2.5e-6 l=4e-6 m=1}
-T {substrate pnp, 10 um2: Vbe 0.58 V at 125 C to 0.87 V at -40 C} 40 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 0 1300 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=5e-6 l=8e-6 m=1}
+T {substrate pnp, 40 um2: Vbe 0.54 V at 125 C to 0.84 V at -40 C} 40 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1330 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} -20 1300 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 20 1270 0 0 {name=l45 lab=ea}
-C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=RV w=0.5u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=RV w=0.5u l=171u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RV 93 k: Vbe/RV is the CTAT part of ntail} 440 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1270 0 0 {name=l46 lab=eb}
 C {lab_pin.sym} 400 1330 0 0 {name=l47 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MP10 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {with MP11 holds eb at ea; W 120 for low Vsg at 125 C} 840 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MP10 l=1u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {with MP11 holds eb at ea; W 240 for low Vsg at 125 C} 840 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1330 0 0 {name=l48 lab=gp}
 C {lab_pin.sym} 780 1300 0 0 {name=l49 lab=gp}
 C {lab_pin.sym} 820 1270 0 0 {name=l50 lab=ea}
 C {lab_pin.sym} 820 1300 0 0 {name=l51 lab=ea}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MP11 l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MP11 l=1u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as MP10, bulk on its source} 1240 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1330 0 0 {name=l52 lab=gn}
 C {lab_pin.sym} 1180 1300 0 0 {name=l53 lab=gp}
@@ -128,25 +128,25 @@ C {lab_pin.sym} 820 1570 0 0 {name=l68 lab=pf}
 C {lab_pin.sym} 780 1600 0 0 {name=l69 lab=ntail}
 C {lab_pin.sym} 820 1630 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 820 1600 0 0 {name=l71 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MP12 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {feed mirror, L 2 for a high output resistance} 1240 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MP12 l=2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {feed mirror, W/L 80/2: low knee, so the feeds hold at 0.97 V and -40 C} 1240 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1630 0 0 {name=l72 lab=pf}
 C {lab_pin.sym} 1180 1600 0 0 {name=l73 lab=pf}
 C {lab_pin.sym} 1220 1570 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 1220 1600 0 0 {name=l75 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=MP13 l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=MP13 l=2u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {1.25 x feed into Q1} 1640 1640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1630 0 0 {name=l76 lab=ea}
 C {lab_pin.sym} 1580 1600 0 0 {name=l77 lab=pf}
 C {lab_pin.sym} 1620 1570 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 1620 1600 0 0 {name=l79 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MP14 l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MP14 l=2u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {1.25 x feed into RV and MP11} 40 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1930 0 0 {name=l80 lab=eb}
 C {lab_pin.sym} -20 1900 0 0 {name=l81 lab=pf}
 C {lab_pin.sym} 20 1870 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 20 1900 0 0 {name=l83 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1900 0 0 {name=MP15 l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1900 0 0 {name=MP15 l=2u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of MP14: with MN13 puts Vbe/RV into ntail} 440 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1930 0 0 {name=l84 lab=ntail}
 C {lab_pin.sym} 380 1900 0 0 {name=l85 lab=pf}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 420 1870 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 420 1900 0 0 {name=l87 lab=vdd}
 
 T {Vbe/R start-up} -200 2280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MS4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MS4 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {0.1 x feed: holds sv high while the loop is off} 40 2440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2430 0 0 {name=l88 lab=sv}
 C {lab_pin.sym} -20 2400 0 0 {name=l89 lab=pf}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 1620 4170 0 0 {name=l154 lab=vg_pair}
 C {lab_pin.sym} 1580 4200 0 0 {name=l155 lab=vg_pair}
 C {lab_pin.sym} 1620 4230 0 0 {name=l156 lab=xr}
 C {lab_pin.sym} 1620 4200 0 0 {name=l157 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 4500 0 0 {name=RR w=1u l=54u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 4500 0 0 {name=RR w=1u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RR 14 k: tail drains 0.33 V over vss, as tail current x rppd} 40 4540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 4470 0 0 {name=l158 lab=xr}
 C {lab_pin.sym} 0 4530 0 0 {name=l159 lab=vss}
