@@ -14,25 +14,28 @@ vdrive_q drive_q 0  dc 0
 xrref    rref    0  0  rppd w=2e-6 l=20e-6 b=0 m=1
 iref     0       rref dc 1u
 
-* Zero-current state of the beta-multiplier core. Every node is at 0 V
-* in the first two runs, and the third run holds pg at the supply.
+* Zero-current state of the beta-multiplier core and of the Vbe/R loop.
+* Every node is at 0 V in the first two runs, and the third run holds
+* pg and pf at the supply.
 .param ic_pg = 0
 .ic v(xdut.xbias.pg)={ic_pg} v(xdut.xbias.ng)=0 v(xdut.xbias.rb)=0 v(xdut.xbias.start)=0
+.ic v(xdut.xbias.pf)={ic_pg} v(xdut.xbias.gn)=0 v(xdut.xbias.gp)=0 v(xdut.xbias.ea)=0 v(xdut.xbias.eb)=0 v(xdut.xbias.sv)=0
 
 .options method=gear reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vdd) v(xdut.xbias.rb) v(xdut.pbias) v(xdut.ntail) v(xdut.vg_buf) v(xdut.ph0) v(rref)
+save v(vdd) i(vdd) v(xdut.xbias.rb) v(xdut.xbias.eb) v(xdut.pbias) v(xdut.ntail) v(xdut.vg_buf) v(xdut.ph0) v(rref)
 
 * running values, from the operating point at full supply
 op
 let core      = v(xdut.xbias.rb)
+let vbe_loop  = v(xdut.xbias.eb)
 let pbias_sg  = v(vdd) - v(xdut.pbias)
 let ntail     = v(xdut.ntail)
 let vg_buf_sg = v(vdd) - v(xdut.vg_buf)
-wrdata startup_op.dat core pbias_sg ntail vg_buf_sg
+wrdata startup_op.dat core vbe_loop pbias_sg ntail vg_buf_sg
 
 * operating currents for the datasheet
 let i_supply_ua   = -1e6 * i(vdd)
@@ -54,32 +57,35 @@ set vdd_running = "$&vdd_running"
 tran 1n 6u uic
 let isupply   = -i(vdd)
 let core      = v(xdut.xbias.rb)
+let vbe_loop  = v(xdut.xbias.eb)
 let pbias_sg  = v(vdd) - v(xdut.pbias)
 let ntail     = v(xdut.ntail)
 let vg_buf_sg = v(vdd) - v(xdut.vg_buf)
-wrdata startup_run1.dat vdd isupply core pbias_sg ntail vg_buf_sg
+wrdata startup_run1.dat vdd isupply core vbe_loop pbias_sg ntail vg_buf_sg
 
 * run 2: 50 us ramp
 alter @vdd[pwl] = [ 0 0 50e-6 $vdd_running ]
 tran 10n 56u uic
 let isupply   = -i(vdd)
 let core      = v(xdut.xbias.rb)
+let vbe_loop  = v(xdut.xbias.eb)
 let pbias_sg  = v(vdd) - v(xdut.pbias)
 let ntail     = v(xdut.ntail)
 let vg_buf_sg = v(vdd) - v(xdut.vg_buf)
-wrdata startup_run2.dat vdd isupply core pbias_sg ntail vg_buf_sg
+wrdata startup_run2.dat vdd isupply core vbe_loop pbias_sg ntail vg_buf_sg
 
-* run 3: full supply, core held off
+* run 3: full supply, core and Vbe/R loop held off
 alterparam ic_pg=$vdd_running
 reset
 alter @vdd[pwl] = [ 0 $vdd_running 1 $vdd_running ]
 tran 1n 6u uic
 let isupply   = -i(vdd)
 let core      = v(xdut.xbias.rb)
+let vbe_loop  = v(xdut.xbias.eb)
 let pbias_sg  = v(vdd) - v(xdut.pbias)
 let ntail     = v(xdut.ntail)
 let vg_buf_sg = v(vdd) - v(xdut.vg_buf)
-wrdata startup_run3.dat vdd isupply core pbias_sg ntail vg_buf_sg
+wrdata startup_run3.dat vdd isupply core vbe_loop pbias_sg ntail vg_buf_sg
 .endc
 
 .end
