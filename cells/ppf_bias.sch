@@ -84,12 +84,12 @@ C {lab_pin.sym} 820 800 0 0 {name=l42 lab=vss}
 
 T {Vbe/R current} -200 1180 0 0 0.3 0.3 {}
 C {sg13g2_pr/pnpMPA.sym} 0 1300 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=5e-6 l=8e-6 m=1}
-T {substrate pnp, 40 um2: Vbe 0.54 V at 125 C to 0.84 V at -40 C} 40 1340 0 0 0.2 0.2 {}
+T {substrate pnp, 40 um2: Vbe 0.52 V at 125 C to 0.83 V at -40 C} 40 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1330 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} -20 1300 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 20 1270 0 0 {name=l45 lab=ea}
 C {sg13g2_pr/rppd.sym} 400 1300 0 0 {name=RV w=0.5u l=171u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RV 93 k: Vbe/RV is the CTAT part of ntail} 440 1340 0 0 0.2 0.2 {}
+T {RV 87 k: Vbe/RV, 8 uA, is the CTAT part of ntail} 440 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1270 0 0 {name=l46 lab=eb}
 C {lab_pin.sym} 400 1330 0 0 {name=l47 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MP10 l=1u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 820 2400 0 0 {name=l99 lab=vss}
 
 T {ntail} -200 2780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2900 0 0 {name=MP4 l=1.5u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {0.42 x core: PTAT part of ntail} 40 2940 0 0 0.2 0.2 {}
+T {0.42 x core, 5 uA: PTAT part of ntail} 40 2940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2930 0 0 {name=l100 lab=ntc}
 C {lab_pin.sym} -20 2900 0 0 {name=l101 lab=pg}
 C {lab_pin.sym} 20 2870 0 0 {name=l102 lab=vdd}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 380 2900 0 0 {name=l105 lab=ntc}
 C {lab_pin.sym} 420 2930 0 0 {name=l106 lab=ntail}
 C {lab_pin.sym} 420 2900 0 0 {name=l107 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2900 0 0 {name=MN5 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ntail unit 6/2: 13.5 uA, finger as the output tails} 840 2940 0 0 0.2 0.2 {}
+T {ntail unit 6/2: 12.5 uA, finger as the output tails} 840 2940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2870 0 0 {name=l108 lab=ntail}
 C {lab_pin.sym} 780 2900 0 0 {name=l109 lab=ntail}
 C {lab_pin.sym} 820 2930 0 0 {name=l110 lab=vss}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 1580 4200 0 0 {name=l155 lab=vg_pair}
 C {lab_pin.sym} 1620 4230 0 0 {name=l156 lab=xr}
 C {lab_pin.sym} 1620 4200 0 0 {name=l157 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 4500 0 0 {name=RR w=1u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RR 14 k: tail drains 0.33 V over vss, as tail current x rppd} 40 4540 0 0 0.2 0.2 {}
+T {RR 14.6 k: tail drains 0.34 to 0.39 V over vss at every corner} 40 4540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 4470 0 0 {name=l158 lab=xr}
 C {lab_pin.sym} 0 4530 0 0 {name=l159 lab=vss}
 

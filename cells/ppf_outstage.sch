@@ -17,7 +17,7 @@ C {iopin.sym} -200 -180 0 0 {name=p7 lab=ntail}
 C {iopin.sym} -200 -150 0 0 {name=p8 lab=vg_pair}
 
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=2e-6 l=11.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RL 1.5 k: 0.32 V drop at 215 uA, sets gain with Rs} 20 -215 0 0 0.2 0.2 {}
+T {RL 1.5 k: 0.31 V drop at 200 uA, sets gain with Rs} 20 -215 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=out_n}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R2 w=2e-6 l=11.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -44,13 +44,13 @@ C {lab_pin.sym} 200 70 0 0 {name=l13 lab=src_p}
 C {lab_pin.sym} 200 130 0 0 {name=l14 lab=src_n}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=2u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 96/2: 16 ntail units, 215 uA; L 2 for a steady mirror ratio} 30 240 0 0 0.2 0.2 {}
+T {W/L 96/2: 16 ntail units, 200 uA; L 2 for a steady mirror ratio} 30 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 0 {name=l15 lab=src_p}
 C {lab_pin.sym} -20 200 0 0 {name=l16 lab=ntail}
 C {lab_pin.sym} 20 230 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l18 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4 l=2u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 64/0.5: as M3} 430 240 0 0 0.2 0.2 {}
+T {W/L 96/2: as M3} 430 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 170 0 0 {name=l19 lab=src_n}
 C {lab_pin.sym} 380 200 0 0 {name=l20 lab=ntail}
 C {lab_pin.sym} 420 230 0 0 {name=l21 lab=vss}
@@ -65,7 +65,7 @@ T {2 pF: as CC1, top plate on the gate} 440 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 370 0 0 {name=l39 lab=gate_n}
 C {lab_pin.sym} 400 430 0 0 {name=l40 lab=in_n}
 C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RG1 w=0.5u l=92u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {250 k rhigh: corner 0.15 to 0.55 MHz with CC1, noise under the pair's} 40 640 0 0 0.2 0.2 {}
+T {250 k rhigh: corner 0.16 to 0.47 MHz with CC1, noise under the pair's} 40 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 0 {name=l41 lab=gate_p}
 C {lab_pin.sym} 0 630 0 0 {name=l42 lab=vg_pair}
 C {sg13g2_pr/rhigh.sym} 400 600 0 0 {name=RG2 w=0.5u l=92u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -83,7 +83,7 @@ T {5 fF: as C1} 810 -250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 -230 0 0 {name=l25 lab=out_n}
 C {lab_pin.sym} 800 -170 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 700 -50 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-T {3 fF: RCPF to gates} 710 -100 0 0 0.15 0.15 {}
+T {3 fF: RCPF to coupling caps} 710 -100 0 0 0.15 0.15 {}
 C {lab_pin.sym} 700 -80 0 0 {name=l27 lab=in_p}
 C {lab_pin.sym} 700 -20 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 -50 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
