@@ -25,7 +25,7 @@ At fast_cold the start sense MS1 stayed on in normal running, because pg - ng ri
 1.4 ntail times rppd rose 30 % at slow_hot
 ------------------------------------------
 
-ntail was the core current plus Vgs/R from a 2/1 um diode (MN3). That diode ran in strong inversion at a current that itself rose with temperature, so its Vgs rose with temperature too, and the blend was PTAT (0.80 to 1.41 of typical over the corners and crossings). MN3 is now 20/1 um, in weak inversion where Vgs falls with temperature, and ntail is 0.25 of the core current plus Vgs/R. The startup bench prints the product of an output tail's current and a 2 x 20 um rppd bar (tail_ir_v). Against typical it reads -15 % at slow_cold, +3 % at slow_hot and +1 % at fast_cold (signoff run), and -12 % to +9 % at the crossings (``make crossings``). The 10 % goal is still missed at the cold slow corners, where the tails' drains sit lowest and their L of 0.5 um lets the current drop. This stands in the pending list.
+ntail was the core current plus Vgs/R from a 2/1 um diode (MN3). That diode ran in strong inversion at a current that itself rose with temperature, so its Vgs rose with temperature too, and the blend was PTAT (0.80 to 1.41 of typical over the corners and crossings). MN3 is now 20/1 um, in weak inversion where Vgs falls with temperature, and ntail is 0.25 of the core current plus Vgs/R. The startup bench prints the product of an output tail's current and a 2 x 20 um rppd bar (tail_ir_v). Against typical it reads -15 % at slow_cold, +3 % at slow_hot and +1 % at fast_cold (signoff run), and -12 % to +9 % at the crossings (``make crossings``). The 10 % goal was still missed at the cold slow corners, where the tails' drains sat lowest and their L of 0.5 um let the current drop. Notes 1.10 to 1.12 close it.
 
 1.5 vg_buf settled in 3.2 us at slow_cold
 -----------------------------------------
@@ -41,6 +41,46 @@ With the 50 us ramp at slow_cold, V_cs still rose 5 % over the last 90 mV of the
 ---------------------------------
 
 MN2C, the core cascode, was 43 mV into triode at slow_hot, because the core's PMOS diode drops more at 125 C and leaves less room between pg and Rb. The PMOS mirrors became 40/1.5 um, which lowers their Vsg, and MN1C was sized 1.25 times MN2C to share the room. MN2 and MN2C now keep 54 mV and 68 mV at slow_hot (thd bench, signoff run). Longer PMOS mirrors (L = 4 um) were tried first, but their 9 pF on pg slowed the core's start to 1.4 us at typical.
+
+1.8 Cascode room split by a fixed ratio
+---------------------------------------
+
+With MN1C sized 1.25 times MN2C, MN2's drain sat at Vgs(MN2) plus a fixed offset above Rb, which follows Vth while MN2's knee does not. MN2 kept 11 mV at fast_hot and MN2C -7.8 mV at ss, 125 C, best-case R and C, where the whole room between pg and rb was 0.405 V against 0.45 V needed by the two devices (thd bench). The core mirror became 120/1.5 um and the core NMOS devices 40/4 and 320/4 um, which lowers Vsg(MP1), the drop on Rb and the knees, and the cascode gate now comes from its own small diode MN3 (0.5/1 um at a quarter of the core current) standing on rb. MN2 then keeps Vgs(MN3) - Vgs(MN2C), a difference of two devices of one type and length, and reads 157 and 173 mV at the two hot crossings, MN2C 215 and 102 mV (thd bench, ``signoff sim``).
+
+1.9 Replica follower sink at its knee
+-------------------------------------
+
+MN8 kept 18.8 mV at ss, 125 C, best-case R and C, because the L = 8 um core family ran at about 9 uA per square and its knee reached 0.29 V under a vg_buf of 0.31 V (scratch operating point). The core unit at 40/4 um lowers the family's density by four, and MN8 now reads 133 mV there (thd bench).
+
+1.10 Vgs/R blend bound by the Vth spread
+----------------------------------------
+
+A fit of the core's PTAT current blended with any one Vgs/R current of an NMOS or PMOS device, over the five corners and four crossings, left at best 11.8 % of spread in ntail times rppd, because the kit's ss and ff corners move Vth by about 45 mV on a Vgs near 0.3 to 0.45 V (scratch fit of device operating points, not kept). The tails' mirror error had hidden part of it: the ntail unit itself read +23 % at ss, 125 C, best-case R and C. The CTAT part is now Vbe/RV from the substrate pnp pnpMPA, whose hbt corners move Vbe by about 3 mV, and ntail is 0.42 of the core current plus Vbe/RV. The tail product reads -3.2 to +6.4 % of typical over the corners and crossings (startup bench, ``signoff sim``).
+
+1.11 Vbe/R loop fed from its own current ran away
+-------------------------------------------------
+
+The first Vbe/R loop fed Q1 and RV from a mirror of its own loop current at three times that current, so the loop gain was three and the circuit either latched high or relaxed between two states (scratch transient). With RV on the side of the diode-connected PMOS, a fixed feed also regenerates. RV now sits beside MP11, Q1 beside the diode MP10, and the feeds come from one ntail unit (MN14), so the loop sees only the small difference between MP15 and MP14.
+
+1.12 Vbe/R loop start-up sensed at a low node
+---------------------------------------------
+
+Sensing gn, which sits near 0.1 V at 125 C, left the kick on in normal running and the loop oscillated (scratch transient). The start-up now compares a tenth of the feed (MS4) with a copy of the loop current (MS5), and kicks gp only while the loop carries less. With the kick left open the slow_cold start reads 5.9 us (``signoff sim`` of the startup bench with the drain of MS6 left open), and with it 0.77 us.
+
+1.13 ntail subtraction at a 0.21 V drain
+----------------------------------------
+
+MN13 takes the loop current back out of ntail, and at fast_hot ntail sat at 0.21 V with the 16/2 um unit, so MN13 had 41 to 51 mV over its knee, and widening it shifted the subtraction by 7 % (scratch operating points). The ntail unit became 6/2 um, which raises ntail to 0.31 V there, and MN13 now reads 145 mV (thd bench).
+
+1.14 Vbe/R loop collapsed on the slow supply ramp
+-------------------------------------------------
+
+With a 10 um2 pnp, Vbe reached 0.87 V at -40 C, so at 90 % of 1.08 V the feeds had 0.1 V left and ntail and vg_buf settled late. The 50 us ramp read 2.13 us at slow_cold and 2.30 us at ss, -40 C, best-case R and C (startup bench). Q1 became 40 um2 and the feed mirror 80/2 and 100/2 um, and the same starts read 0.77 and 0.71 us.
+
+1.15 V_cs flat over temperature
+-------------------------------
+
+With the flat ntail, V_cs no longer rose at the hot corners, where the followers' current sources carry 1.7 times their typical current. Their margin fell to 8.8 mV at fast_hot (thd bench). MP6 was removed, so RC carries the replica follower's current as well as 8 ntail units, and V_cs reads 0.257 V at slow_cold and 0.341 V at fast_hot. The current sources keep 56.8 mV at slow_cold and 91.1 mV at fast_hot.
 
 2. Buffer
 =========
@@ -66,12 +106,22 @@ With RL sized from 2 RL / Rs, the first cut gave -0.53 dB (block bench of ppf_ou
 3.2 THD at the hot crossing
 ---------------------------
 
-At ff, 125 C and 1.08 V the pair went into triode at the tone's peak with L = 0.3 or 0.5 um, and THD was -37 dBc (block bench of ppf_outstage alone, not kept). L = 0.15 um holds gm/I at 125 C and raises Vgs, which gives -53.4 dBc there now (``make crossings``). The pair is still 14 mV into triode at that crossing, which stands in the pending list.
+At ff, 125 C and 1.08 V the pair went into triode at the tone's peak with L = 0.3 or 0.5 um, and THD was -37 dBc (block bench of ppf_outstage alone, not kept). L = 0.15 um holds gm/I at 125 C and raises Vgs, which gives -53.4 dBc there now (``make crossings``). The pair was still 14 mV into triode at that crossing, which note 3.4 closes.
 
 3.3 Tails without room at the slow corners
 ------------------------------------------
 
 The 16/1 um tails at 200 uA ran in strong inversion with a knee of 0.31 to 0.34 V at 125 C, and kept 7 to 22 mV at slow_hot once V_cs was raised for the buffer. The tail unit became 8/0.5 um (the tails 64/0.5 um), which gives 76 mV at slow_hot.
+
+3.4 Pair and tails sharing one room
+-----------------------------------
+
+With the pair's gates at the RCPF common mode, the pair's Vds was V_cs + Vgs(pair) - I RL and the tails' room was vdd - V_cs - Vgs(pair). Vgs(pair) spreads by 0.11 V between ff and ss at 125 C and 1.08 V, so the pair read -14.0 mV at fast_hot and the tails 23.4 mV at ss, 125 C, best-case R and C (thd bench). Each gate is now coupled through a 2 pF cap_cmim and biased through 250 kohm of rhigh from vg_pair, which a replica of the pair device (MN10) sets above 2 ntail units in rppd, so the tail drains sit at 0.34 to 0.39 V at every corner. The coupling corner is 0.16 to 0.47 MHz and its divider costs 0.35 to 0.44 dB, flat within 0.02 dB over 7 to 14 MHz (scratch AC of the whole filter, not kept). The pair reads 75.9 mV at fast_hot and the tails 61.4 mV at the ss crossing (thd bench).
+
+3.5 Tail mirror ratio against the tail-drain level
+--------------------------------------------------
+
+At L = 0.5 um the tails' current moved by about 0.25 of the ratio per volt between their drains, now fixed near 0.35 V, and the unit diode at 0.28 to 0.46 V, which put 7 % of error into the tail product (scratch operating points). The tails and the ntail family moved to L = 2 um, which holds the ratio within -3.5 to +2.1 % of typical. The tails read 52.6 mV at slow_hot after the replica resistor RR was raised to 14.6 kohm, where 14.0 kohm had given 42.2 mV (thd bench).
 
 4. Benches and measurement
 ==========================

@@ -20,12 +20,12 @@ The plan was reviewed before any design work by working concrete cases through i
      - With a fixed follower gate bias, the constant-gm current rises about 1.8 times at the hot crossings, and the followers' current sources and the output tails run out of headroom at slow_hot.
      - serious
      - vg_buf comes from a replica follower, so the current sources see a fixed V_cs. The tail current is a blend whose product with rppd is nearly constant.
-     - The thd bench prints the least margin above the knee (PSP vsat) of every current source, tail, pair and bias device over the last 16 periods of a full-scale quadrature tone. The own row headroom holds it to 50 mV at the four corners in CI. The crossings run by ``make crossings`` still miss at the two hot crossings ("Operating points", section 3).
+     - The thd bench prints the least margin above the knee (PSP vsat) of every current source, tail, pair and bias device over the last 16 periods of a full-scale quadrature tone. The own row headroom holds it to 50 mV at the five corners in CI, and the crossings run by ``make crossings`` pass with 61 mV or more ("Operating points", sections 2 and 3).
    * - R2
      - An output pair with gm Rs of 2 reaches -40 dBc at slow_cold, and more degeneration with a rising current puts the pair in triode at slow_hot.
      - serious
      - The pair runs near weak inversion with gm Rs (per side) of at least 3 at its lowest-gm corner, and the gain is set by RL over Rs.
-     - thd row at the four corners in CI, and the crossings outside CI.
+     - thd row at the five corners in CI, and the crossings outside CI.
    * - R3
      - Noise referred to the coherent passband gain reads 6 dB low against the way .noise refers it.
      - serious
@@ -69,8 +69,8 @@ A second review worked four more cases through the plan by reading alone. Each w
    * - S1
      - The start-up figure timed only the core current, so a slow or dead second loop, or a slow bias node, would pass.
      - serious
-     - startup_us is the latest time at which the core current, pbias, ntail and vg_buf have all settled. The Vgs/R part of ntail is fed from mirrored core current, so the bias has one self-biased loop only, and the third start holds that loop at zero current.
-     - startup bench and its pytest cases. The first runs of this bench found vg_buf settling in 3.2 us at slow_cold, which was fixed ("Design notes", section 1.5).
+     - startup_us is the latest time at which the core current, pbias, ntail and vg_buf have all settled. The bias now has two self-biased loops, the core and the Vbe/R loop, each with its own start-up, and the third start holds both at zero current.
+     - startup bench and its pytest cases, with the Vbe/R loop watched at eb. The first runs of this bench found vg_buf settling in 3.2 us at slow_cold, which was fixed ("Design notes", section 1.5). With the Vbe/R kick left open the bench reads 5.9 us at slow_cold ("Design notes", section 1.12).
    * - S2
      - A reversed Q output changes no magnitude, so every row passed.
      - serious
@@ -80,9 +80,34 @@ A second review worked four more cases through the plan by reading alone. Each w
      - Gain, degeneration and a 0.3 V load drop leave the output pair without headroom at ff, 125 C and 1.08 V.
      - serious
      - The RCPF carries the gain (lowest pole first, R rising from 2.5 to 5 kohm, so each stage loads the one before it lightly), the output stage is set near 0 dB with gm Rs of at least 3, and the tails use a wider unit at L = 0.5 um.
-     - The crossing ff, 125 C, 1.08 V was run in ``make crossings``. THD is -53.4 dBc there, but the pair is 14 mV into triode at the tone's peak, so the case is still open and stands in the pending list.
+     - The crossing ff, 125 C, 1.08 V is now the fast_hot corner, run in CI. With the gates biased apart from the RCPF (D1), THD is -60.3 dBc there and the pair keeps 75.9 mV at the tone's peak.
    * - S4
      - A model with one RC product per stage gives identical phases and cannot follow the extracted core's asymmetry within 3 dB.
      - serious
      - The model will carry separate R and C values for each phase and the phase-to-phase capacitances, fitted to the extracted block's complex T11, T12, T21 and T22 at the same corner.
      - Not built yet. The rule stands in the model's row of the pending list.
+
+3. Review of the first cut
+==========================
+
+The first cut as built was reviewed with reruns at the crossings. The findings that concern the output stage and the bias, the fixes made and the test or run that covers each one are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the pair's gates at the RCPF common mode, no single V_cs places both the pair and its tails at the two hot crossings: the pair read -14.0 mV at ff, 125 C, 1.08 V and the tails 23.4 mV at ss, 125 C, best-case R and C.
+     - serious
+     - Each gate is coupled through 2 pF of cap_cmim and biased through 250 kohm of rhigh from vg_pair, a replica of the pair device over 2 ntail units in rppd, so the tail drains sit at 0.34 to 0.39 V at every corner ("Design notes", section 3.4).
+     - The headroom row at the five corners, with fast_hot among them, and ``make crossings``: least margin 52.6 mV (tails at slow_hot), pair 75.9 mV at fast_hot, tails 61.4 mV at the ss crossing. irr_band reads 44.94 dB or more.
+   * - D2
+     - The core cascode's room was split by a fixed ratio, so MN2C read -7.8 mV and MN8 18.8 mV at ss, 125 C, best-case R and C, and MN2 11 mV at fast_hot.
+     - serious
+     - The cascode gate comes from its own small diode MN3 standing on rb, the core mirror is wider, and the core family runs at a quarter of its former density ("Design notes", sections 1.8 and 1.9). The ntail blend uses Vbe/RV in place of Vgs/R (section 1.10).
+     - The headroom row's bias group at the five corners and the crossings, least 73.1 mV (MN2 at ff, -40 C, worst-case R and C). The startup bench prints the tail product, within -3.2 and +6.4 % of typical.

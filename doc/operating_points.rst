@@ -5,7 +5,7 @@ Operating points
 1. Typical corner
 =================
 
-The filter is biased from the constant-gm core in ppf_bias. The currents, V_cs and the tail product below are printed by the startup bench from its operating point, and the margins by the thd bench over the last 16 periods of a full-scale quadrature tone (400 mVppd per port at 10 MHz). Both ran as ``signoff sim signoff/polyphase.toml BENCH --corner tt`` (tt, 1.2 V, 27 C) on the schematic netlists.
+The filter is biased from ppf_bias. Its constant-gm core sets the followers' current, a blend of the core's PTAT current and a Vbe/R current from a substrate pnp sets ntail, and two replicas set vg_buf for the followers and vg_pair for the output pairs' gates. The currents, V_cs and the tail product below are printed by the startup bench from its operating point, and the margins by the thd bench over the last 16 periods of a full-scale quadrature tone (400 mVppd per port at 10 MHz). Both ran as ``signoff sim signoff/polyphase.toml BENCH --corner tt`` (tt, 1.2 V, 27 C) on the schematic netlists. The tail-drain level, vg_pair and the pair's Vgs come from an operating point of the whole filter in a scratch deck, not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -13,23 +13,29 @@ The filter is biased from the constant-gm core in ppf_bias. The currents, V_cs a
    * - Quantity
      - Value
    * - Supply current
-     - 2119 uA
+     - 2185 uA
    * - Core current (MN1)
-     - 12.9 uA
+     - 12.5 uA
+   * - ntail unit current (MN5), PTAT part and Vbe/R part
+     - 12.6 uA, 5.1 uA and 8.1 uA
    * - Follower current, each side
-     - 245 uA
+     - 267 uA
    * - Output tail current, each side
-     - 218 uA
+     - 201 uA
    * - V_cs, vdd minus the RCPF input level
-     - 0.281 V
-   * - RCPF common mode
-     - 0.919 V
+     - 0.292 V
+   * - RCPF common mode at full scale
+     - 0.909 V
+   * - Output-pair gate bias vg_pair
+     - 0.814 V
+   * - Tail drains (pair sources)
+     - 0.360 V
    * - Output-stage load drop
-     - 0.336 V
+     - 0.309 V
    * - Tail current times a 2 x 20 um rppd bar
-     - 0.572 V
+     - 0.526 V
 
-The margin of each device above its knee is the PSP output vsat, which is abs(vds) minus vdss, taken at its smallest over the analysed periods. It is listed in the following table. The rule is at least 50 mV for every current source, tail, pair and bias device.
+The margin of each device above its knee is the PSP output vsat, which is abs(vds) minus vdss, taken at its smallest over the analysed periods. The rule is at least 50 mV for every current source, tail, pair and bias device. The bias group holds every device of ppf_bias that is not diode connected, except the start-up devices, and the pair replica MN10. The margins at typical are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -39,24 +45,24 @@ The margin of each device above its knee is the PSP output vsat, which is abs(vd
      - Least margin (mV)
    * - Buffer current sources
      - xbuf_i MCp, MCn; xbuf_q MCp, MCn
-     - 74.1, 74.1, 76.3, 71.8
+     - 83, 83, 85, 81
    * - Followers (not ruled)
      - xbuf_i MFp, MFn; xbuf_q MFp, MFn
-     - 700, 700, 700, 701
+     - 687, 687, 687, 687
    * - Output pairs
      - xout_i M1, M2; xout_q M1, M2
-     - 111, 110, 113, 106
+     - 238, 238, 236, 240
    * - Output tails
      - xout_i M3, M4; xout_q M3, M4
-     - 241, 241, 240, 241
+     - 121, 121, 123, 118
    * - Bias
-     - MN2, MP2, MP3, MP4, MN4, MN6, MP6, MN7, MN8, MN2C, MN7C
-     - 117, 376, 767, 692, 240, 627, 153, 153, 324, 280, 495
+     - MN2, MN2C, MP2, MP3, MP4, MP15, MN6, MN7, MN7C, MN8, MN9, MN9C, MP8, MN10, MP11, MN12, MN13, MP13, MP14
+     - 106, 417, 813, 544, 326, 705, 674, 183, 417, 360, 179, 315, 263, 323, 360, 265, 243, 357, 361
 
 2. Corners
 ==========
 
-The same two benches ran at every corner in ``signoff run signoff/polyphase.toml``. The least margin of each group, the levels and the currents are given in the following table.
+The thd, startup, ac and function benches ran at each sign-off corner as ``signoff sim signoff/polyphase.toml BENCH --corner CORNER``. The least margin of each group, the levels and the currents are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -66,58 +72,86 @@ The same two benches ran at every corner in ``signoff run signoff/polyphase.toml
      - slow_cold
      - slow_hot
      - fast_cold
+     - fast_hot
    * - Buffer current sources (mV)
-     - 71.8
-     - 71.6
-     - 64.9
-     - 79.0
-   * - Output pairs (mV)
+     - 80.7
+     - 56.8
+     - 63.5
      - 106
-     - 206
-     - 81.5
-     - 102
-   * - Output tails (mV)
-     - 240
-     - 102
+     - 91.1
+   * - Output pairs (mV)
+     - 236
+     - 175
+     - 131
+     - 315
      - 75.9
-     - 392
+   * - Output tails (mV)
+     - 118
+     - 104
+     - 52.6
+     - 174
+     - 79.3
    * - Bias (mV)
-     - 117
-     - 134
-     - 53.8
-     - 149
+     - 106 (MN2)
+     - 81.0 (MN2)
+     - 90.1 (MN12)
+     - 82.5 (MN2)
+     - 95.2 (MN7)
    * - RCPF common mode (V)
-     - 0.919
-     - 0.821
-     - 0.767
-     - 1.057
+     - 0.909
+     - 0.834
+     - 0.769
+     - 1.027
+     - 0.739
+   * - Tail drains (V)
+     - 0.360
+     - 0.335
+     - 0.345
+     - 0.385
+     - 0.369
+   * - Pair Vgs (V)
+     - 0.454
+     - 0.550
+     - 0.441
+     - 0.451
+     - 0.348
    * - Load drop (V)
-     - 0.336
-     - 0.288
-     - 0.347
-     - 0.340
+     - 0.309
+     - 0.302
+     - 0.298
+     - 0.329
+     - 0.317
    * - Follower current (uA)
-     - 245
-     - 146
-     - 303
-     - 228
+     - 267
+     - 158
+     - 321
+     - 257
+     - 444
    * - Tail current (uA)
-     - 218
-     - 170
      - 201
-     - 247
+     - 182
+     - 174
+     - 239
+     - 225
    * - Tail current times rppd bar (V)
-     - 0.572
-     - 0.486
-     - 0.590
-     - 0.579
+     - 0.526
+     - 0.519
+     - 0.509
+     - 0.560
+     - 0.540
+   * - Against tt (%)
+     - 0
+     - -1.3
+     - -3.2
+     - +6.4
+     - +2.7
 
-The tail product reads 15 % low at slow_cold, outside the 10 % goal of the architecture ("wakiq-polyphase architecture", section 3). It stands in the pending list, signoff/pending.
+At 1.08 V and 125 C the pair's Vgs spreads by 0.11 V between ff and ss (0.348 V at fast_hot, 0.458 V at ss_hot_rbest). The replica MN10 carries that spread into vg_pair, so the tail drains stay between 0.34 and 0.39 V at every corner and crossing, and the pair takes the rest of the stack under the load drop.
 
 3. Crossings
 ============
 
-``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. The results of the last run are given in the following table. The two hot crossings miss the 50 mV headroom rule, so the corners are not closed yet, and both cases stand in the pending list.
+``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. They ran as ``signoff sim sweeps/crossings.toml BENCH --corner NAME``, and the results are given in the following table. ff, 125 C, 1.08 V with best-case R and C is the fast_hot corner itself.
 
 .. list-table::
    :header-rows: 1
@@ -133,47 +167,143 @@ The tail product reads 15 % low at slow_cold, outside the 10 % goal of the archi
      - 44.95
      - 44.94
    * - Passband gain (dB)
-     - 0.43 to 0.91
-     - -0.16 to 0.32
-     - 0.71 to 1.11
-     - 1.06 to 1.61
+     - -0.92 to -0.52
+     - -0.99 to -0.60
+     - 0.50 to 0.83
+     - 0.02 to 0.52
    * - THD (dBc)
-     - -68.7
-     - -53.4
-     - -60.1
-     - -59.2
+     - -62.7
+     - -60.3
+     - -63.3
+     - -63.0
    * - Start-up (us)
-     - 1.57
-     - 1.15
-     - 0.85
-     - 0.81
+     - 0.68
+     - 0.61
+     - 0.67
+     - 0.71
    * - Buffer current sources (mV)
-     - 98.8
-     - 56.4
-     - 66.9
-     - 105
+     - 81.2
+     - 91.1
+     - 95.6
+     - 82.6
    * - Output pairs (mV)
-     - 108
-     - -14.0
-     - 84.4
-     - 239
+     - 107
+     - 75.9
+     - 319
+     - 155
    * - Output tails (mV)
-     - 23.4
-     - 163
-     - 414
-     - 66.5
+     - 61.4
+     - 79.3
+     - 178
+     - 122
    * - Bias (mV)
-     - -7.8 (MN2C), 19 (MN8)
-     - 11 (MN2)
-     - 142
-     - 98.9
+     - 81.0 (MN12)
+     - 95.2 (MN7)
+     - 73.1 (MN2)
+     - 80.2 (MP8)
+   * - Tail drains (V)
+     - 0.354
+     - 0.369
+     - 0.382
+     - 0.337
    * - Follower current (uA)
-     - 403
-     - 419
-     - 177
-     - 192
+     - 410
+     - 444
+     - 208
+     - 200
    * - Tail current times rppd bar (V)
-     - 0.621
-     - 0.600
-     - 0.571
-     - 0.503
+     - 0.527
+     - 0.540
+     - 0.555
+     - 0.527
+   * - Against tt (%)
+     - +0.3
+     - +2.7
+     - +5.5
+     - +0.3
+
+The margins of the bias devices at the two hot crossings are listed in the following table, in the bench's order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - ss, 125 C, best-case R and C (mV)
+     - ff, 125 C, best-case R and C (mV)
+   * - MN2
+     - core device under Rb
+     - 173
+     - 157
+   * - MN2C
+     - core cascode
+     - 102
+     - 215
+   * - MP2
+     - core mirror
+     - 626
+     - 698
+   * - MP3
+     - cascode-bias feed
+     - 216
+     - 329
+   * - MP4
+     - PTAT part of ntail
+     - 95
+     - 283
+   * - MP15
+     - Vbe/R part of ntail
+     - 522
+     - 605
+   * - MN6
+     - pbias copy
+     - 492
+     - 586
+   * - MN7
+     - V_cs current
+     - 163
+     - 95
+   * - MN7C
+     - V_cs cascode
+     - 167
+     - 229
+   * - MN8
+     - replica follower current
+     - 133
+     - 225
+   * - MN9
+     - pair replica current
+     - 160
+     - 98
+   * - MN9C
+     - pair replica cascode
+     - 119
+     - 285
+   * - MP8
+     - pair replica source
+     - 109
+     - 205
+   * - MN10
+     - pair replica
+     - 293
+     - 178
+   * - MP11
+     - Vbe/R loop
+     - 171
+     - 226
+   * - MN12
+     - Vbe/R loop mirror
+     - 81
+     - 156
+   * - MN13
+     - Vbe/R loop mirror into ntail
+     - 229
+     - 145
+   * - MP13
+     - feed into Q1
+     - 377
+     - 388
+   * - MP14
+     - feed into RV
+     - 378
+     - 395
