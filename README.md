@@ -5,7 +5,7 @@ wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on 
 ```
           vdd ──────────────┬───────────────────┬───────────────────┐
                   ppf_bias (constant-gm core, start-up, replica)      │
-                      pbias │ vg_buf ntail,vg_pair │                   │
+                      pbias │vg_buf ntail,vg_pair │                   │
  in_i_p/n ─┤├─ ppf_buffer ──┼─ ph0,ph180 ┐        │                   │
  in_q_p/n ─┤├─ ppf_buffer ──┼─ ph90,ph270┴─ ppf_rcpf ─ o0,o180 ─ ppf_outstage ─ out_i_p/n
                             │              (3 stages)  o90,o270 ─ ppf_outstage ─ out_q_p/n
