@@ -54,7 +54,7 @@ The typical figures are compared below with the budgets of the architecture ("wa
 
 | Quantity | Budget | Measured | Note |
 |---|---|---|---|
-| Supply current | 2.0 mA | 2.19 mA | The bias draws more than planned, because the replica follower runs at a quarter of the follower's current, V_cs comes from 150 uA through 1.9 kohm, the Vbe/R loop draws about 65 uA and the pair replica about 50 uA. |
+| Supply current | 2.0 mA | 2.19 mA | The bias draws more than planned, because the replica follower runs at a quarter of the follower's current, V_cs comes from 150 uA through 1.9 kohm, the Vbe/R loop draws about 70 uA and the pair replica about 50 uA. |
 | Follower current | 250 uA | 267 uA | |
 | Buffer gain, 7 to 14 MHz | -1.5 to -0.3 dB | -1.11 to -1.44 dB | The follower reaches gm/I of about 22 at 250 uA against the RCPF's input of about 1.3 kohm at 14 MHz. It reads -1.62 dB at 14 MHz at slow_cold. |
 | Input high-pass corner, 3 dB under the buffer's peak | at most 0.5 MHz | 0.19 MHz (0.12 to 0.35 MHz over corners) | |
