@@ -121,7 +121,7 @@ With the pair's gates at the RCPF common mode, the pair's Vds was V_cs + Vgs(pai
 3.5 Tail mirror ratio against the tail-drain level
 --------------------------------------------------
 
-At L = 0.5 um the tails' current moved by about 0.25 of the ratio per volt between their drains, now fixed near 0.35 V, and the unit diode at 0.28 to 0.46 V, which put 7 % of error into the tail product (scratch operating points). The tails and the ntail family moved to L = 2 um, which holds the ratio within -3.5 to +2.1 % of typical. The tails read 52.6 mV at slow_hot after the replica resistor RR was raised to 14.6 kohm, where 14.0 kohm had given 42.2 mV (thd bench).
+The tails' drains now sit near 0.35 V while the ntail unit diode sits at its Vgs, 0.28 to 0.46 V over the corners. At L = 0.5 um the tails' current moved by about 0.7 % for every 10 mV between the two, which put up to 7 % of error into the tail product (scratch operating points). The tails and the ntail family moved to L = 2 um, which holds the mirror ratio within -3.5 and +2.1 % of typical. The tails read 52.6 mV at slow_hot after the replica resistor RR was raised to 14.6 kohm, where 14.0 kohm had given 42.2 mV (thd bench).
 
 4. Benches and measurement
 ==========================
