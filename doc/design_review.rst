@@ -90,7 +90,7 @@ A second review worked four more cases through the plan by reading alone. Each w
 3. Review of the first cut
 ==========================
 
-The first cut as built was reviewed with reruns at the crossings. The findings that concern the output stage and the bias, the fixes made and the test or run that covers each one are listed in the following table.
+The first cut was reviewed once it had landed, on the circuits as built and on the plan for the drawn core and the model. The reviewers worked with nodal models of the ideal RCPF, one-device operating points and reruns of the benches at the crossings, and ran the measurement code on ideal networks. Each finding was checked against the runs before the plan was changed, and no requirement was eased. The findings, the fixes and the test or run that covers each one are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +111,28 @@ The first cut as built was reviewed with reruns at the crossings. The findings t
      - serious
      - The cascode gate comes from its own small diode MN3 standing on rb, the core mirror is wider, and the core family runs at a quarter of its former density ("Design notes", sections 1.8 and 1.9). The ntail blend uses Vbe/RV in place of Vgs/R (section 1.10).
      - The headroom row's bias group at the five corners and the crossings, least 73.1 mV (MN2 at ff, -40 C, worst-case R and C). The startup bench prints the tail product, within -3.2 and +6.4 % of typical.
+   * - D3
+     - The thd bench's Q source held 0.2 V before its delay, so a step entered the Q port at power-up, and the analysis window was still settling with the input coupling at slow_cold (THD -56.1 dBc there).
+     - moderate
+     - Both tones start from zero, Q a quarter period early at phase 0. The window ends at 12.5 us, five times the input coupling's 1.40 us decay at slow_cold plus 1 us for the output stage's coupling ("Design notes", section 4.6).
+     - thd bench at slow_cold, ending at 12.5 us and at 20 us: -60.24 and -60.23 dBc on the first-cut output stage.
+   * - D4
+     - The residual stimulus fit had no reference response, so the filter's own finite rejection was read as stimulus error (an exact stimulus on an ideal network of 34.6 dB fitted -0.41 %).
+     - serious
+     - The fit compares the measured port-2 responses with a reference response of the same filter and reports the factor on port 2's drive that makes them agree. The ac bench has no such reference, so it prints no fit figure ("Design notes", section 4.7).
+     - pytest cases on ideal one- and two-stage networks of finite rejection: an exact stimulus fits 0, and 0.5 % and 3.5 degrees, each in both signs, are recovered within 0.05 % and 0.05 degrees. A missing or garbled reference fails.
+   * - D5
+     - For a network with four-fold phase symmetry, symmetric source, load and shunt impedances drop out of the image rejection, so a symmetric slip in a block that the model is fitted from moves neither the model's image rejection nor the agreement row.
+     - serious
+     - The model bench will also print the model's passband gain, held by an own row to 0 plus or minus 3 dB, and the model's fault will be a block slip that moves that gain, entered once against the gain row on transistors and once against the model's gain row.
+     - Not built yet. The model and its fault stand in the pending list.
+   * - D6
+     - Full-size dummy units round each array would take more area than the core's budget (115,000 um2 for three 6 x 6 arrays before any resistor or wiring).
+     - moderate
+     - Each array is ringed by 5 um dummy strips of MIM with both plates on vss. Top plates are routed in TopMetal2 and bottom plates in Metal4 under the array.
+     - The own row core_area in signoff/ppf_rcpf.toml: 94,113 um2 against 100,000 um2 (``signoff run signoff/ppf_rcpf.toml``).
+   * - D7
+     - pip refuses to install into a distribution's own Python, so the set-up failed on a fresh machine.
+     - moderate
+     - The set-up makes a virtual environment in build/venv, installing python3-venv with apt-get where it is missing, and every Python step runs from it ("Design notes", section 4.8).
+     - A fresh clone set up and tested with only the system's python3 (3.13) on PATH and an empty HOME: ``make setup``, the pytest cases (132 passed) and the ac bench at tt. ``.ci/run`` runs the same set-up.
