@@ -116,12 +116,12 @@ The 16/1 um tails at 200 uA ran in strong inversion with a knee of 0.31 to 0.34 
 3.4 Pair and tails sharing one room
 -----------------------------------
 
-With the pair's gates at the RCPF common mode, the pair's Vds was V_cs + Vgs(pair) - I RL and the tails' room was vdd - V_cs - Vgs(pair). Vgs(pair) spreads by 0.11 V between ff and ss at 125 C and 1.08 V, so the pair read -14.0 mV at fast_hot and the tails 23.4 mV at ss, 125 C, best-case R and C (thd bench). Each gate is now coupled through a 2 pF cap_cmim and biased through 250 kohm of rhigh from vg_pair, which a replica of the pair device (MN10) sets above 2 ntail units in rppd, so the tail drains sit at 0.34 to 0.39 V at every corner. The coupling corner is 0.16 to 0.47 MHz and its divider costs 0.35 to 0.44 dB, flat within 0.02 dB over 7 to 14 MHz (scratch AC of the whole filter, not kept). The pair reads 75.9 mV at fast_hot and the tails 61.4 mV at the ss crossing (thd bench).
+With the pair's gates at the RCPF common mode, the pair's Vds was V_cs + Vgs(pair) - I RL and the tails' room was vdd - V_cs - Vgs(pair). Vgs(pair) spreads by 0.11 V between ff and ss at 125 C and 1.08 V, so the pair read -14.0 mV at fast_hot and the tails 23.4 mV at ss, 125 C, best-case R and C (thd bench). Each gate is now coupled through a 2 pF cap_cmim and biased through 250 kohm of rhigh from vg_pair, which a replica of the pair device (MN10) sets above 2 ntail units in rppd, so the tail drains sit at 0.34 to 0.39 V at every corner. The coupling corner is 0.16 to 0.47 MHz and its divider costs 0.35 to 0.44 dB, flat within 0.02 dB over 7 to 14 MHz (scratch AC of the whole filter, not kept). The pair read 75.9 mV at fast_hot and the tails 61.4 mV at the ss crossing (thd bench on the schematic core, with the analysis window still ending at 5.2 us). In the sign-off run with the core extracted and the window ending at 12.5 us, the pair reads 88.1 mV at fast_hot and the tails 67.2 mV at the ss crossing (``signoff run signoff/polyphase.toml`` and ``make crossings``).
 
 3.5 Tail mirror ratio against the tail-drain level
 --------------------------------------------------
 
-The tails' drains now sit near 0.35 V while the ntail unit diode sits at its Vgs, 0.28 to 0.46 V over the corners. At L = 0.5 um the tails' current moved by about 0.7 % for every 10 mV between the two, which put up to 7 % of error into the tail product (scratch operating points). The tails and the ntail family moved to L = 2 um, which holds the mirror ratio within -3.5 and +2.1 % of typical. The tails read 52.6 mV at slow_hot after the replica resistor RR was raised to 14.6 kohm, where 14.0 kohm had given 42.2 mV (thd bench).
+The tails' drains now sit near 0.35 V while the ntail unit diode sits at its Vgs, 0.28 to 0.46 V over the corners. At L = 0.5 um the tails' current moved by about 0.7 % for every 10 mV between the two, which put up to 7 % of error into the tail product (scratch operating points). The tails and the ntail family moved to L = 2 um, which holds the mirror ratio within -3.5 and +2.1 % of typical. The tails read 52.6 mV at slow_hot after the replica resistor RR was raised to 14.6 kohm, where 14.0 kohm had given 42.2 mV (thd bench on the schematic core, window ending at 5.2 us). With the window ending at 12.5 us they read 72.8 mV there (sign-off run, core extracted), because the pairs' gate coupling had not settled by 5.2 us.
 
 4. Benches and measurement
 ==========================
@@ -154,7 +154,7 @@ The machine's environment sets PDK to another kit, so xschem read that kit's xsc
 4.6 Step into the Q port at power-up
 ------------------------------------
 
-The thd bench's Q source, ``sin(0 0.2 10e6 1u 0 90)``, holds 0.2 V before its delay, because an ngspice sine source holds its value at the starting phase. This put a 0.2 V differential step on the Q port at power-up, and the analysis window (3.6 to 5.2 us) was still settling with the input coupling, so thd_q read -56.1 dBc and headroom 71.6 mV at slow_cold (``signoff sim``). Q now starts a quarter period before I at phase 0, so both tones start from zero. The coupling's decay after power-up at slow_cold is 1.40 us (a scratch transient of the thd deck without tones, gate against vg_buf). rhigh reads 138.8 kohm and cap_cmim 8.80 pF there, and the follower's gate adds the rest. The window now ends at 12.5 us, five times that decay plus 1 us for an output-stage coupling. thd reads -60.24 dBc with the run ending at 12.5 us and -60.23 dBc with it ending at 20 us, and headroom 94.8 mV (``signoff sim signoff/polyphase.toml thd --corner slow_cold``).
+The thd bench's Q source, ``sin(0 0.2 10e6 1u 0 90)``, holds 0.2 V before its delay, because an ngspice sine source holds its value at the starting phase. This put a 0.2 V differential step on the Q port at power-up, and the analysis window (3.6 to 5.2 us) was still settling with the input coupling, so thd_q read -56.1 dBc and headroom 71.6 mV at slow_cold (``signoff sim``). Q now starts a quarter period before I at phase 0, so both tones start from zero. The coupling's decay after power-up at slow_cold is 1.40 us (a scratch transient of the thd deck without tones, gate against vg_buf). rhigh reads 138.8 kohm and cap_cmim 8.80 pF there, and the follower's gate adds the rest. The window now ends at 12.5 us, five times that decay plus 1 us for an output-stage coupling. thd reads -60.24 dBc with the run ending at 12.5 us and -60.23 dBc with it ending at 20 us, and headroom 94.8 mV (``signoff sim signoff/polyphase.toml thd --corner slow_cold``, first-cut output stage). On the final circuit, with the pairs' gates coupled and the core extracted, the same two windows read -69.87 and -69.89 dBc, and headroom 81.0 mV in both (the sign-off run, and the same bench in a scratch copy with the run ending at 20 us).
 
 4.7 Filter's own rejection read as stimulus error
 -------------------------------------------------

@@ -35,7 +35,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - A bias that never starts reads as settled, and the function bench passes on a dead circuit.
      - serious
      - The start-up time is taken against the running values from the deck's operating point and reads the run length when a signal never settles. irr_db is printed only when the wanted tone is within 6 dB of the passband gain.
-     - Fault startup_open (the start-up device's drain left open) fails the startup row. pytest cases for a dead circuit and for a signal that never settles.
+     - Fault startup_open (the start-up device's drain left open) fails the startup row at tt (2.43 us), slow_cold (never settles in the 11 us run) and fast_cold (4.95 us), and signoff reports it caught. At slow_hot and fast_hot the core starts from leakage in 1.26 and 0.66 us, so the fault is not caught at every corner, which stands in the pending list. pytest cases for a dead circuit and for a signal that never settles.
    * - R5
      - At typical, 10 MHz lies 1.6 % above the middle notch, so the model's figure is ill-conditioned against small RC errors.
      - serious
@@ -80,7 +80,7 @@ A second review worked four more cases through the plan by reading alone. Each w
      - Gain, degeneration and a 0.3 V load drop leave the output pair without headroom at ff, 125 C and 1.08 V.
      - serious
      - The RCPF carries the gain (lowest pole first, R rising from 2.5 to 5 kohm, so each stage loads the one before it lightly), the output stage is set near 0 dB with gm Rs of at least 3, and the tails use a wider unit at L = 0.5 um.
-     - The crossing ff, 125 C, 1.08 V is now the fast_hot corner, run in CI. With the gates biased apart from the RCPF (D1), THD is -60.3 dBc there and the pair keeps 75.9 mV at the tone's peak.
+     - The crossing ff, 125 C, 1.08 V is now the fast_hot corner, run in CI. With the gates biased apart from the RCPF (D1), THD is -62.1 dBc there and the pair keeps 88.1 mV at the tone's peak (sign-off run, core extracted).
    * - S4
      - A model with one RC product per stage gives identical phases and cannot follow the extracted core's asymmetry within 3 dB.
      - serious
@@ -105,7 +105,7 @@ The first cut was reviewed once it had landed, on the circuits as built and on t
      - With the pair's gates at the RCPF common mode, no single V_cs places both the pair and its tails at the two hot crossings: the pair read -14.0 mV at ff, 125 C, 1.08 V and the tails 23.4 mV at ss, 125 C, best-case R and C.
      - serious
      - Each gate is coupled through 2 pF of cap_cmim and biased through 250 kohm of rhigh from vg_pair, a replica of the pair device over 2 ntail units in rppd, so the tail drains sit at 0.34 to 0.39 V at every corner ("Design notes", section 3.4).
-     - The headroom row at the five corners, with fast_hot among them, and ``make crossings``: least margin 52.6 mV (tails at slow_hot), pair 75.9 mV at fast_hot, tails 61.4 mV at the ss crossing. irr_band reads 44.94 dB or more.
+     - The headroom row at the five corners, with fast_hot among them, and ``make crossings``: least margin 72.4 mV (buffer current sources at slow_hot), pair 88.1 mV at fast_hot, tails 67.2 mV at the ss crossing, all with the core extracted. irr_band reads 44.85 dB or more.
    * - D2
      - The core cascode's room was split by a fixed ratio, so MN2C read -7.8 mV and MN8 18.8 mV at ss, 125 C, best-case R and C, and MN2 11 mV at fast_hot.
      - serious
@@ -115,7 +115,7 @@ The first cut was reviewed once it had landed, on the circuits as built and on t
      - The thd bench's Q source held 0.2 V before its delay, so a step entered the Q port at power-up, and the analysis window was still settling with the input coupling at slow_cold (THD -56.1 dBc there).
      - moderate
      - Both tones start from zero, Q a quarter period early at phase 0. The window ends at 12.5 us, five times the input coupling's 1.40 us decay at slow_cold plus 1 us for the output stage's coupling ("Design notes", section 4.6).
-     - thd bench at slow_cold, ending at 12.5 us and at 20 us: -60.24 and -60.23 dBc on the first-cut output stage.
+     - thd bench at slow_cold, ending at 12.5 us and at 20 us: -60.24 and -60.23 dBc on the first-cut output stage, and -69.87 and -69.89 dBc on the final circuit with the core extracted ("Design notes", section 4.6).
    * - D4
      - The residual stimulus fit had no reference response, so the filter's own finite rejection was read as stimulus error (an exact stimulus on an ideal network of 34.6 dB fitted -0.41 %).
      - serious

@@ -5,7 +5,7 @@ Operating points
 1. Typical corner
 =================
 
-The filter is biased from ppf_bias. Its constant-gm core sets the followers' current, a blend of the core's PTAT current and a Vbe/R current from a substrate pnp sets ntail, and two replicas set vg_buf for the followers and vg_pair for the output pairs' gates. The currents, V_cs and the tail product below are printed by the startup bench from its operating point, and the margins by the thd bench over the last 16 periods of a full-scale quadrature tone (400 mVppd per port at 10 MHz). Both ran as ``signoff sim signoff/polyphase.toml BENCH --corner tt`` (tt, 1.2 V, 27 C) on the schematic netlists. The tail-drain level, vg_pair and the pair's Vgs come from an operating point of the whole filter in a scratch deck, not kept in the project.
+The filter is biased from ppf_bias. Its constant-gm core sets the followers' current, a blend of the core's PTAT current and a Vbe/R current from a substrate pnp sets ntail, and two replicas set vg_buf for the followers and vg_pair for the output pairs' gates. The currents, V_cs and the tail product below are printed by the startup bench from its operating point, and the margins by the thd bench over the last 16 periods of a full-scale quadrature tone (400 mVppd per port at 10 MHz). Both figures come from the sign-off run ``signoff run signoff/polyphase.toml`` at tt (1.2 V, 27 C), in which the RCPF core is the extracted layout and the other blocks are their schematic netlists. The tail-drain level, vg_pair and the pair's Vgs come from an operating point of the whole filter on the schematic netlists in a scratch deck, not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The filter is biased from ppf_bias. Its constant-gm core sets the followers' cur
    * - V_cs, vdd minus the RCPF input level
      - 0.292 V
    * - RCPF common mode at full scale
-     - 0.909 V
+     - 0.907 V
    * - Output-pair gate bias vg_pair
      - 0.814 V
    * - Tail drains (pair sources)
@@ -45,24 +45,24 @@ The margin of each device above its knee is the PSP output vsat, which is abs(vd
      - Least margin (mV)
    * - Buffer current sources
      - xbuf_i MCp, MCn; xbuf_q MCp, MCn
-     - 83, 83, 85, 81
+     - 86, 86, 86, 86
    * - Followers (not ruled)
      - xbuf_i MFp, MFn; xbuf_q MFp, MFn
      - 687, 687, 687, 687
    * - Output pairs
      - xout_i M1, M2; xout_q M1, M2
-     - 238, 238, 236, 240
+     - 250, 250, 250, 250
    * - Output tails
      - xout_i M3, M4; xout_q M3, M4
-     - 121, 121, 123, 118
+     - 131, 131, 131, 131
    * - Bias
      - MN2, MN2C, MP2, MP3, MP4, MP15, MN6, MN7, MN7C, MN8, MN9, MN9C, MP8, MN10, MP11, MN12, MN13, MP13, MP14
-     - 106, 417, 813, 544, 326, 705, 674, 183, 417, 360, 179, 315, 263, 323, 360, 265, 243, 357, 361
+     - 106, 417, 813, 544, 326, 705, 674, 183, 417, 360, 179, 316, 263, 323, 360, 265, 243, 357, 361
 
 2. Corners
 ==========
 
-The thd, startup, ac and function benches ran at each sign-off corner as ``signoff sim signoff/polyphase.toml BENCH --corner CORNER``. The least margin of each group, the levels and the currents are given in the following table.
+The thd and startup benches ran at each sign-off corner in the same sign-off run, with the RCPF core extracted. The least margin of each group, the levels and the currents are given in the following table. The tail drains and the pair's Vgs come from the scratch operating points on the schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -74,23 +74,23 @@ The thd, startup, ac and function benches ran at each sign-off corner as ``signo
      - fast_cold
      - fast_hot
    * - Buffer current sources (mV)
-     - 80.7
-     - 56.8
-     - 63.5
-     - 106
-     - 91.1
+     - 85.6
+     - 82.1
+     - 72.4
+     - 108
+     - 91.4
    * - Output pairs (mV)
-     - 236
-     - 175
-     - 131
-     - 315
-     - 75.9
+     - 250
+     - 179
+     - 141
+     - 332
+     - 88.1
    * - Output tails (mV)
-     - 118
-     - 104
-     - 52.6
-     - 174
-     - 79.3
+     - 131
+     - 140
+     - 72.8
+     - 182
+     - 84.9
    * - Bias (mV)
      - 106 (MN2)
      - 81.0 (MN2)
@@ -98,11 +98,11 @@ The thd, startup, ac and function benches ran at each sign-off corner as ``signo
      - 82.5 (MN2)
      - 95.2 (MN7)
    * - RCPF common mode (V)
-     - 0.909
-     - 0.834
-     - 0.769
+     - 0.907
+     - 0.822
+     - 0.765
      - 1.027
-     - 0.739
+     - 0.738
    * - Tail drains (V)
      - 0.360
      - 0.335
@@ -117,7 +117,7 @@ The thd, startup, ac and function benches ran at each sign-off corner as ``signo
      - 0.348
    * - Load drop (V)
      - 0.309
-     - 0.302
+     - 0.305
      - 0.298
      - 0.329
      - 0.317
@@ -151,7 +151,7 @@ At 1.08 V and 125 C the pair's Vgs spreads by 0.11 V between ff and ss (0.348 V 
 3. Crossings
 ============
 
-``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. They ran as ``signoff sim sweeps/crossings.toml BENCH --corner NAME``, and the results are given in the following table. ff, 125 C, 1.08 V with best-case R and C is the fast_hot corner itself.
+``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. It was run once on the final circuit, with the RCPF core extracted, and its results are given in the following table. The tail drains come from the scratch operating points on the schematic netlists. ff, 125 C, 1.08 V with best-case R and C is the fast_hot corner itself.
 
 .. list-table::
    :header-rows: 1
@@ -162,45 +162,45 @@ At 1.08 V and 125 C the pair's Vgs spreads by 0.11 V between ff and ss (0.348 V 
      - ff, -40 C, 1.32 V, worst-case R and C
      - ss, -40 C, 1.08 V, best-case R and C
    * - Image rejection, 7 to 14 MHz (dB)
-     - 44.96
-     - 44.96
-     - 44.95
-     - 44.94
+     - 44.91
+     - 44.91
+     - 44.91
+     - 44.85
    * - Passband gain (dB)
-     - -0.92 to -0.52
-     - -0.99 to -0.60
-     - 0.50 to 0.83
-     - 0.02 to 0.52
+     - -1.79 to -1.12
+     - -1.87 to -1.21
+     - -0.36 to 0.23
+     - -0.84 to -0.08
    * - THD (dBc)
-     - -62.7
-     - -60.3
-     - -63.3
-     - -63.0
+     - -64.5
+     - -62.1
+     - -65.5
+     - -65.5
    * - Start-up (us)
      - 0.68
      - 0.61
      - 0.67
      - 0.71
    * - Buffer current sources (mV)
-     - 81.2
-     - 91.1
-     - 95.6
-     - 82.6
+     - 81.6
+     - 91.4
+     - 105
+     - 85.6
    * - Output pairs (mV)
-     - 107
-     - 75.9
-     - 319
-     - 155
+     - 119
+     - 88.1
+     - 340
+     - 168
    * - Output tails (mV)
-     - 61.4
-     - 79.3
-     - 178
-     - 122
+     - 67.2
+     - 84.9
+     - 186
+     - 134
    * - Bias (mV)
      - 81.0 (MN12)
      - 95.2 (MN7)
      - 73.1 (MN2)
-     - 80.2 (MP8)
+     - 80.0 (MP8)
    * - Tail drains (V)
      - 0.354
      - 0.369
@@ -222,7 +222,7 @@ At 1.08 V and 125 C the pair's Vgs spreads by 0.11 V between ff and ss (0.348 V 
      - +5.5
      - +0.3
 
-The margins of the bias devices at the two hot crossings are listed in the following table, in the bench's order.
+The margins of the bias devices at the two hot crossings, from the same run, are listed in the following table in the bench's order.
 
 .. list-table::
    :header-rows: 1

@@ -27,44 +27,54 @@ The project needs ngspice 45, xschem, Magic 8.3, GNU make, Python 3, the IHP SG1
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/polyphase.toml BENCH --corner CORNER`, one bench at one corner, on the schematic netlists of the four leaf cells, with the kit's wire loads. No layout is drawn yet, so no figure is from an extracted layout. The corners are tt (1.2 V, 27 C), slow_cold (ss, worst-case R and C, 1.08 V, -40 C), slow_hot (the same at 125 C), fast_cold (ff, best-case R and C, 1.32 V, -40 C) and fast_hot (ff, best-case R and C, 1.08 V, 125 C).
+All figures below come from one run of `signoff run signoff/polyphase.toml` (as `make test` runs it). In that run the RCPF core is its drawn layout, extracted with capacitance by signoff, and the bias, buffers and output stages are their schematic netlists with the kit's wire loads. signoff labels such a mixed run "on the schematic". The corners are tt (1.2 V, 27 C), slow_cold (ss, worst-case R and C, 1.08 V, -40 C), slow_hot (the same at 125 C), fast_cold (ff, best-case R and C, 1.32 V, -40 C) and fast_hot (ff, best-case R and C, 1.08 V, 125 C).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Image rejection, 7 to 14 MHz | at least 32 dB | 44.96 | 44.95 | 44.97 | 44.94 | 44.96 | ac |
-| Image rejection at 10 MHz, worst of 30 mismatch samples | at least 28 dB | 56.91 | | | | | ac |
-| Passband gain, 7 to 14 MHz, lowest | at least -3 dB | -0.17 | 0.15 | -0.73 | 0.29 | -0.99 | ac |
-| Passband gain, 7 to 14 MHz, highest | at most 3 dB | 0.23 | 0.54 | -0.42 | 0.74 | -0.60 | ac |
-| THD at 400 mVppd, 10 MHz | at most -45 dBc | -60.8 | -65.6 | -59.6 | -64.0 | -60.3 | thd |
-| Input-referred noise at 10 MHz (.noise, single port) | at most 40 nV/rtHz | 34.3 | | | | | noise |
+| Image rejection, 7 to 14 MHz | at least 32 dB | 44.89 | 44.91 | 44.94 | 44.85 | 44.91 | ac |
+| Image rejection at 10 MHz, worst of 30 mismatch samples | at least 28 dB | 56.05 | | | | | ac |
+| Passband gain, 7 to 14 MHz, lowest | at least -3 dB | -1.03 | -0.70 | -1.60 | -0.57 | -1.87 | ac |
+| Passband gain, 7 to 14 MHz, highest | at most 3 dB | -0.37 | -0.06 | -1.02 | 0.14 | -1.21 | ac |
+| THD at 400 mVppd, 10 MHz | at most -45 dBc | -62.7 | -69.9 | -61.4 | -66.8 | -62.1 | thd |
+| Input-referred noise at 10 MHz (.noise, single port) | at most 40 nV/rtHz | 36.8 | | | | | noise |
 | Supply power | at most 5.5 mW | 2.62 | | | | | startup |
-| Bias start-up | at most 2 us | 0.40 | 0.77 | 0.71 | 0.41 | 0.61 | startup |
-| Image rejection of a 10 MHz tone from power-up | at least 32 dB | 66.2 | 46.1 | 45.5 | 46.0 | 46.9 | function |
+| Bias start-up | at most 2 us | 0.41 | 0.76 | 0.71 | 0.41 | 0.61 | startup |
+| Image rejection of a 10 MHz tone from power-up | at least 32 dB | 62.0 | 45.8 | 45.3 | 46.2 | 47.2 | function |
 | Model against transistors at 10 MHz | at most 3 dB | not built | | | | | model |
-| Least margin above the knee at full scale (own row) | at least 50 mV | 80.7 | 56.8 | 52.6 | 82.5 | 71.9 | thd |
+| Least margin above the knee at full scale (own row) | at least 50 mV | 85.6 | 81.0 | 72.4 | 82.5 | 84.9 | thd |
 | Phase of out_q against out_i (own row) | 80 to 100 deg | 90 | 90 | 90 | 90 | 90 | ac |
 | Input high-pass corner (own row) | at most 0.5 MHz | 0.19 | 0.12 | 0.18 | 0.25 | 0.35 | ac |
 | Core current at the operating point (own row) | at least 4 uA | 12.5 | 7.9 | 15.8 | 11.2 | 21.1 | startup |
 
-Rows marked own are the project's checks of its own design rules, beside the specification's rows. The stretch rows read 44.96 dB over the band at typical (at least 40 dB, on the schematic core, not yet extracted) and 44.97 dB at slow_hot (at least 35 dB). The noise bench also prints the coherent referral to the passband gain, 17.2 nV/rtHz at typical. The corner crossings of `make crossings` are given in "Operating points", section 3.
+Rows marked own are the project's checks of its own design rules, beside the specification's rows. The stretch rows read 44.89 dB over the band at typical (at least 40 dB) and 44.94 dB at slow_hot (at least 35 dB), both on the extracted core. The noise bench also prints the coherent referral to the passband gain, 18.4 nV/rtHz at typical. All three planted faults are caught. The start-up device left open fails the start-up row at tt, slow_cold and fast_cold, but at slow_hot and fast_hot the core starts from leakage within the row, which stands in the pending list. The Q buffer's outputs exchanged at the RCPF fail the band image-rejection row, and the layout fault fails LVS. The corner crossings of `make crossings`, run once on this circuit, are given in "Operating points", section 3. Every device keeps at least 67.2 mV above its knee there.
+
+The drawn core alone is judged by `signoff run signoff/ppf_rcpf.toml`, whose figures are given in the following table. It passes DRC with no error and matches its schematic in LVS. Its bench drives the four phases through 180 ohm and loads each output with 73 fF, the output stage's input capacitance.
+
+| Row | Limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| Image rejection of the extracted core alone, 7 to 14 MHz | at least 32 dB | 44.89 | 44.94 | 44.85 |
+| Area with dummies and wiring (own row) | at most 100,000 um2 | 94,113 | | |
+
+At 10 MHz the whole filter rejects the image by 62.0 dB at typical with the core extracted, against 66.3 dB with the schematic core. The extracted phase-to-phase capacitances of each stage agree within 0.21 %, which is the wiring asymmetry that the architecture budgets ("wakiq-polyphase architecture", section 4.2). The layout is shown in `doc/ppf_rcpf_layout.png`, made by `make layout-plot`.
 
 ## 3. Budgets at typical
 
-The typical figures are compared below with the budgets of the architecture ("wakiq-polyphase architecture", section 5), from the same runs.
+The typical figures are compared below with the budgets of the architecture ("wakiq-polyphase architecture", section 5), from the same run.
 
 | Quantity | Budget | Measured | Note |
 |---|---|---|---|
 | Supply current | 2.0 mA | 2.19 mA | The bias draws more than planned, because the replica follower runs at a quarter of the follower's current, V_cs comes from 150 uA through 1.9 kohm, the Vbe/R loop draws about 70 uA and the pair replica about 50 uA. |
 | Follower current | 250 uA | 267 uA | |
-| Buffer gain, 7 to 14 MHz | -1.5 to -0.3 dB | -1.11 to -1.44 dB | The follower reaches gm/I of about 22 at 250 uA against the RCPF's input of about 1.3 kohm at 14 MHz. It reads -1.62 dB at 14 MHz at slow_cold. |
+| Buffer gain, 7 to 14 MHz | -1.5 to -0.3 dB | -1.11 to -1.42 dB | The follower reaches gm/I of about 22 at 250 uA against the RCPF's input of about 1.3 kohm at 14 MHz. It reads -1.60 dB at 14 MHz at slow_cold. |
 | Input high-pass corner, 3 dB under the buffer's peak | at most 0.5 MHz | 0.19 MHz (0.12 to 0.35 MHz over corners) | |
 | Output-stage tail, each side | 200 uA | 201 uA | The tail current times rppd stays within -3.2 and +6.4 % of typical over the corners and crossings. |
-| Noise at 10 MHz | about 30 nV/rtHz | 34.3 nV/rtHz | The output stage's Rs, tails and loads dominate, because gm Rs must stay at least 3 at the hot corners. |
-| Passband gain | 0 dB, spread within 1.5 dB | -0.99 to 0.74 dB over corners | The pair's gate coupling costs 0.35 to 0.44 dB. |
-| THD | -45 dBc | -59.6 dBc worst (slow_hot) | |
+| Noise at 10 MHz | about 30 nV/rtHz | 36.8 nV/rtHz | The output stage's Rs, tails and loads dominate, because gm Rs must stay at least 3 at the hot corners. The extracted core's wiring capacitance lowers abs(T11) and adds about 2.5 nV/rtHz against the schematic core. |
+| Passband gain | 0 dB, spread within 1.5 dB | -1.87 to 0.14 dB over corners | The spread is 2.0 dB, outside the budget but inside the 0 plus or minus 3 dB row. The pairs' gate coupling costs 0.35 to 0.44 dB, and the extracted core's wiring and bottom-plate capacitance about 0.7 dB more. |
+| THD | -45 dBc | -61.4 dBc worst (slow_hot) | |
 | RCPF common mode | vdd - 0.25 V | vdd - 0.29 V | V_cs rises with the followers' current, 0.257 V at slow_cold to 0.341 V at fast_hot. |
 | Output-stage load drop | about 0.3 V | 0.31 V | |
-| Tail drains over vss | about 0.3 V | 0.36 V (0.34 to 0.39 V over corners) | Set by the pair replica, apart from the RCPF common mode. |
+| Tail drains over vss | about 0.3 V | 0.36 V (0.34 to 0.39 V over corners) | Set by the pair replica, apart from the RCPF common mode (scratch operating points on the schematic netlists). |
+| Area of the drawn core | at most 0.1 mm2 | 0.094 mm2 | 436.7 by 215.5 um |
 
 ## 4. Contents
 
