@@ -164,7 +164,7 @@ The residual stimulus fit found the Q-drive factor that nulls the image, with no
 4.8 pip refused by the distribution's Python
 --------------------------------------------
 
-The set-up ran pip in whatever python3 was first on PATH. Debian marks its own Python as externally managed (PEP 668), so pip refuses there and the set-up failed on a fresh machine. The set-up now makes a virtual environment in build/venv, installing python3-venv with apt-get where ensurepip is missing. pytest and every bench's measurement script run from it.
+The set-up ran pip in whatever python3 was first on PATH. Debian marks its own Python as externally managed (PEP 668), so pip refuses there and the set-up failed on a fresh machine. The set-up now makes a virtual environment in build/venv, installing python3-venv with apt-get where ensurepip is missing. pytest and every bench's measurement script run from it. With only /usr/bin/python3 (3.13.5) on PATH and an empty HOME, ``.ci/run`` in a fresh clone passed whole, the klayout module for the layout steps included.
 
 5. Drawn core
 =============

@@ -135,4 +135,4 @@ The first cut was reviewed once it had landed, on the circuits as built and on t
      - pip refuses to install into a distribution's own Python, so the set-up failed on a fresh machine.
      - moderate
      - The set-up makes a virtual environment in build/venv, installing python3-venv with apt-get where it is missing, and every Python step runs from it ("Design notes", section 4.8).
-     - A fresh clone set up and tested with only the system's python3 (3.13) on PATH and an empty HOME: ``make setup``, the pytest cases (132 passed) and the ac bench at tt. ``.ci/run`` runs the same set-up.
+     - ``.ci/run`` in a fresh clone with only the system's python3 (3.13.5) on PATH and an empty HOME passed whole in 2 min 23 s: 133 pytest cases passed, ``signoff run`` ended SIGNOFF OPEN on polyphase.toml (only the model row open) and SIGNOFF PASS on ppf_rcpf.toml.
