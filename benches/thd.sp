@@ -11,7 +11,8 @@ wakiq-polyphase thd testbench
 * starting value before its delay and a phase of 90 would step the Q
 * port at power-up. The last 16 periods are analysed. They end 12.5 us
 * after power-up, five times the input coupling's 1.4 us (slow_cold,
-* worst-case rhigh and cap_cmim) plus 1 us for an output coupling.
+* worst-case rhigh and cap_cmim) plus up to 1 us for the output pairs' gate
+* coupling.
 vdd      vdd     0  dc {vdd} pwl(0 0 100n {vdd})
 vdrive_i drive_i 0  dc 0 sin(0 0.2 10e6 1u 0 0)
 vdrive_q drive_q 0  dc 0 sin(0 0.2 10e6 975n 0 0)
