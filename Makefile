@@ -114,3 +114,39 @@ crossings: setup netlist layout
 	@for bench in ac thd startup; do \
 	    signoff sim sweeps/crossings.toml $$bench; \
 	done
+
+# ------------------------------------------------------------------
+# Datasheet tables and plots from an existing sign-off run
+# ------------------------------------------------------------------
+
+SIGNOFF_RUN   ?= build/signoff/polyphase/spec
+CORE_RUN      ?= build/signoff/ppf_rcpf/spec
+RCPF_MC_RUN   ?= build/signoff/rcpf_mismatch.sim.rcpf/spec
+UNITS_RUN     ?= build/units
+KIT_SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+
+.PHONY: datasheet rcpf-mismatch unit-mismatch
+
+# The sign-off run must exist, and signoff is never started from here.
+# The core run, the RCPF mismatch sweep and the unit check are optional
+# and read "not run" in the tables when absent.
+datasheet: setup
+	@test -f $(SIGNOFF_RUN)/values.csv || { echo "error: no sign-off run in $(SIGNOFF_RUN)"; exit 1; }
+	$(PYTHON) doc/datasheet_tables.py $(SIGNOFF_RUN) \
+	    $(if $(wildcard $(CORE_RUN)/values.csv),--core-run $(CORE_RUN)) \
+	    $(if $(wildcard $(RCPF_MC_RUN)/values.csv),--rcpf-mismatch-run $(RCPF_MC_RUN)) \
+	    $(if $(wildcard $(UNITS_RUN)/units_r1.dat),--units $(UNITS_RUN))
+	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_RUN) \
+	    $(if $(wildcard $(RCPF_MC_RUN)/values.csv),--rcpf-mismatch-run $(RCPF_MC_RUN))
+
+# Outside CI: 300 mismatch samples of the RCPF schematic alone at tt
+rcpf-mismatch: setup netlist
+	signoff sim sweeps/rcpf_mismatch.toml rcpf --corner tt -j 2
+
+# Outside CI: 200 seeded units of every stage's rppd and cap_cmim
+unit-mismatch: setup
+	@mkdir -p $(UNITS_RUN)
+	$(PYTHON) measure/nodal_montecarlo.py --write-units-deck $(UNITS_RUN)
+	{ echo 'set num_threads=1'; cat $(KIT_SPICEINIT); } >$(UNITS_RUN)/.spiceinit
+	cd $(UNITS_RUN) && ngspice -b units.sp >units.log 2>&1
+	$(PYTHON) measure/nodal_montecarlo.py --units $(UNITS_RUN)

@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# plot_datasheet.py: datasheet curves from a sign-off run
+# ------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+import datasheet_tables  # noqa: E402
+import datafile  # noqa: E402
+import harmonics  # noqa: E402
+import nodal_montecarlo  # noqa: E402
+import settling  # noqa: E402
+import superposition  # noqa: E402
+import thd  # noqa: E402
+from datafile import MeasureError  # noqa: E402
+from superposition import gain_db, read_ac_pair, rejection_db, sequences  # noqa: E402
+
+SIZE    = (6.4, 4.0)
+DPI     = 100
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red",
+           "fast_cold": "tab:cyan", "fast_hot": "tab:orange"}
+SAMPLES = 30
+BAND    = superposition.BAND
+
+
+def figure():
+    fig, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.grid(True, which="both", alpha=0.3)
+    return fig, axes
+
+
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    print(f"wrote {path}")
+
+
+def folder_of(run, bench, corner):
+    folder = run / bench / corner
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: not found")
+    return folder
+
+
+def source(run, bench, corner="tt"):
+    return datasheet_tables.core_source(run, bench, corner)
+
+
+# ------------------------------------------------------------------
+# Image rejection and passband gain
+# ------------------------------------------------------------------
+
+def worse_rejection(folder):
+    frequency, t11, t21, t12, t22 = read_ac_pair(folder, sweep=superposition.SWEEP)
+    wanted, image = sequences(t11, t21, t12, t22)
+    return frequency, np.minimum(rejection_db(wanted[0], image[0]), rejection_db(wanted[1], image[1])), wanted
+
+
+def plot_rejection(run, label, out):
+    fig, axes = figure()
+    for sample in range(1, SAMPLES + 1):
+        frequency, irr, _ = worse_rejection(folder_of(run, "ac", f"tt_sample_{sample}"))
+        axes.semilogx(frequency / 1e6, irr, color="0.7", linewidth=0.6,
+                      label=f"tt, {SAMPLES} mismatch samples" if sample == 1 else None)
+    for corner in CORNERS:
+        frequency, irr, _ = worse_rejection(folder_of(run, "ac", corner))
+        axes.semilogx(frequency / 1e6, irr, color=COLOURS[corner], linewidth=1.2, label=corner)
+    axes.plot([BAND[0] / 1e6, BAND[1] / 1e6], [32, 32], color="tab:green", linewidth=2, label="limit, 32 dB")
+    axes.plot([10], [28], marker="v", color="tab:green", linestyle="none", label="mismatch limit, 28 dB")
+    axes.set_xlim(1, 40)
+    axes.set_ylim(0, 100)
+    axes.set_xlabel("Frequency (MHz)")
+    axes.set_ylabel("Image rejection, worse port (dB)")
+    axes.set_title(f"Image rejection, {label}, {source(run, 'ac')}", fontsize=9)
+    axes.legend(fontsize=7, loc="lower center", ncol=3)
+    save(fig, out / "datasheet_irr.png")
+
+
+def plot_gain(run, label, out):
+    fig, axes = figure()
+    for corner in CORNERS:
+        frequency, _, wanted = worse_rejection(folder_of(run, "ac", corner))
+        axes.semilogx(frequency / 1e6, gain_db(wanted[0]), color=COLOURS[corner], linewidth=1.2,
+                      label=f"{corner}")
+        axes.semilogx(frequency / 1e6, gain_db(wanted[1]), color=COLOURS[corner], linewidth=0.8, linestyle="--")
+    for level in (-3, 3):
+        axes.plot([BAND[0] / 1e6, BAND[1] / 1e6], [level, level], color="tab:green", linewidth=2,
+                  label="limits, 7 to 14 MHz" if level == 3 else None)
+    axes.set_xlim(1, 40)
+    axes.set_ylim(-6, 4)
+    axes.set_xlabel("Frequency (MHz)")
+    axes.set_ylabel("Passband gain (dB)")
+    axes.set_title(f"Passband gain, port 1 solid, port 2 dashed, {label}, {source(run, 'ac')}", fontsize=9)
+    axes.legend(fontsize=7, loc="lower center", ncol=3)
+    save(fig, out / "datasheet_gain.png")
+
+
+# ------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------
+
+# As the noise bench's post script: onoise of port k over abs(Tkk)
+def plot_noise(run, label, out):
+    folder = folder_of(run, "noise", "tt")
+    frequency, t11, t21, t12, t22 = read_ac_pair(folder)
+    fig, axes = figure()
+    for port, direct in ((1, t11), (2, t22)):
+        table = datafile.read_table(folder / f"noise_port{port}.dat", min_rows=2)
+        points = datafile.increasing_scale(table, "frequency")
+        density = table.real("onoise_spectrum")
+        if not np.all(density > 0):
+            raise MeasureError(f"{table.path}: output noise is not positive everywhere")
+        if points[0] < frequency[0] * (1 - 1e-6) or points[-1] > frequency[-1] * (1 + 1e-6):
+            raise MeasureError(f"{table.path}: noise sweep reaches beyond the AC sweep of the same run")
+        gain = np.interp(np.log(points), np.log(frequency), np.abs(direct))
+        axes.semilogx(points / 1e6, 1e9 * density / gain, linewidth=1.2 if port == 1 else 0.8,
+                      linestyle="-" if port == 1 else "--", color="black", label=f"port {port}")
+    axes.plot([10], [40], marker="v", color="tab:green", linestyle="none", label="limit at 10 MHz, 40 nV/rtHz")
+    axes.set_xlim(1, 40)
+    axes.set_ylim(0, 60)
+    axes.set_xlabel("Frequency (MHz)")
+    axes.set_ylabel("Input-referred noise (nV/rtHz)")
+    axes.set_title(f"Noise from .noise, onoise over abs(Tkk), tt, {label}, {source(run, 'noise')}", fontsize=9)
+    axes.legend(fontsize=7)
+    save(fig, out / "datasheet_noise.png")
+
+
+# ------------------------------------------------------------------
+# Distortion
+# ------------------------------------------------------------------
+
+def plot_thd(run, label, out):
+    folder = folder_of(run, "thd", "tt")
+    table = datafile.read_table(folder / "thd.dat", min_rows=2)
+    time = datafile.increasing_scale(table, "time")
+    window = harmonics.last_periods(time, thd.FREQUENCY, thd.PERIODS, thd.HIGHEST, table.path)
+    orders = np.arange(2, thd.HIGHEST + 1)
+    fig, axes = figure()
+    for offset, name in ((-0.18, "out_i"), (0.18, "out_q")):
+        values = table.real(name)[window]
+        spectrum = np.abs(harmonics.phasors(time[window], values, thd.FREQUENCY, thd.HIGHEST))
+        total = thd.thd_dbc(time[window], values, thd.FREQUENCY, name)
+        level = 20 * np.log10(spectrum[2:] / spectrum[1])
+        axes.bar(orders + offset, level + 140, bottom=-140, width=0.34, label=f"{name}, THD {total:.1f} dBc")
+    axes.axhline(-45, color="tab:green", linewidth=2, label="THD limit, -45 dBc")
+    axes.set_xticks(orders)
+    axes.set_ylim(-140, -20)
+    axes.set_xlabel("Harmonic of 10 MHz")
+    axes.set_ylabel("Level against the fundamental (dBc)")
+    axes.set_title(f"Harmonics at 400 mVppd, last {thd.PERIODS} periods, tt, {label}, {source(run, 'thd')}",
+                   fontsize=9)
+    axes.legend(fontsize=7)
+    save(fig, out / "datasheet_thd.png")
+
+
+# ------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------
+
+# The core current is read as the voltage across the core resistor Rb,
+# against its value in the deck's operating point.
+def plot_startup(run, label, out):
+    fig, axes = figure()
+    for corner in CORNERS:
+        folder = folder_of(run, "startup", corner)
+        op_table = settling.operating_point(folder)
+        table = datafile.read_table(folder / "startup_run1.dat", min_rows=3)
+        time = datafile.increasing_scale(table, "time")
+        running = float(op_table.real("core")[0])
+        if not running > 0:
+            raise MeasureError(f"{op_table.path}: core voltage {running:.3g} V in the operating point")
+        start = settling.supply_start(time, table.real("vdd"), table.path)
+        delay = settling.startup_time(table, op_table)
+        axes.plot(1e6 * (time - start), 100 * table.real("core") / running, color=COLOURS[corner],
+                  linewidth=1.0, label=f"{corner}, {1e6 * delay:.2f} us")
+    axes.axhspan(98, 102, color="tab:green", alpha=0.2, label="2 % of the running value")
+    axes.axvline(2, color="tab:green", linewidth=2, label="limit, 2 us")
+    axes.set_xlim(-0.2, 3)
+    axes.set_ylim(0, 120)
+    axes.set_xlabel("Time from 90 % of vdd (us)")
+    axes.set_ylabel("Core current against its running value (%)")
+    axes.set_title(f"Bias start-up, 100 ns supply ramp from 0 V, {label}, {source(run, 'startup')}", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    save(fig, out / "datasheet_startup.png")
+
+
+# ------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------
+
+def plot_mismatch(run, label, out, rcpf_run=None):
+    values = datasheet_tables.read_values(run)
+    whole = np.array([row["value"] for row in values
+                      if row["row"] == "irr_mismatch" and datasheet_tables.SAMPLE.match(row["where"])])
+    if len(whole) != SAMPLES:
+        raise MeasureError(f"{run / 'values.csv'}: {len(whole)} samples of irr_mismatch, {SAMPLES} expected")
+    result = nodal_montecarlo.run()
+    bins = np.arange(50, 72, 0.5)
+    fig, axes = figure()
+    axes.hist(result["irr_db"], bins=bins, density=True, color="0.75",
+              label=f"nodal, RCPF alone, {result['samples']} samples")
+    if rcpf_run is not None:
+        rcpf = datasheet_tables.sample_values(datasheet_tables.run_folder(rcpf_run), "irr_rcpf_mismatch")
+        axes.hist(rcpf, bins=bins, density=True, histtype="step", color="tab:blue", linewidth=1.2,
+                  label=f"ngspice, RCPF schematic alone, {len(rcpf)} samples")
+    axes.hist(whole, bins=bins, density=True, histtype="step", color="black", linewidth=1.5,
+              label=f"ngspice, whole filter, {label}, {len(whole)} samples")
+    axes.axvline(28, color="tab:green", linewidth=2, label="limit, 28 dB")
+    axes.set_xlim(26, 72)
+    axes.set_xlabel("Image rejection at 10 MHz, worse port (dB)")
+    axes.set_ylabel("Density (1/dB)")
+    axes.set_title(f"Mismatch at tt, whole filter with {source(run, 'ac', 'tt_sample_1')}, "
+                   "nodal RCPF schematic", fontsize=9)
+    axes.legend(fontsize=7, loc="upper left")
+    save(fig, out / "datasheet_mismatch.png")
+
+
+def measure(argv):
+    parser = datafile.ArgumentParser(prog="plot_datasheet.py")
+    parser.add_argument("run", help="sign-off run folder holding values.csv")
+    parser.add_argument("--rcpf-mismatch-run")
+    parser.add_argument("--out", default="doc")
+    options = parser.parse_args(argv)
+    run = datasheet_tables.run_folder(options.run)
+    label = datasheet_tables.run_label(run)[0]
+    out = Path(options.out)
+    if not out.is_dir():
+        raise MeasureError(f"{out}: not a folder")
+
+    plot_rejection(run, label, out)
+    plot_gain(run, label, out)
+    plot_noise(run, label, out)
+    plot_thd(run, label, out)
+    plot_startup(run, label, out)
+    plot_mismatch(run, label, out, options.rcpf_mismatch_run)
+    return 0
+
+
+def main(argv=None):
+    return datafile.run(measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
