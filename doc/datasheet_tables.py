@@ -41,7 +41,7 @@ MODEL_FIGURES = (
 )
 
 DECIMALS = {"dB": 2, "dBc": 1, "mV": 1, "us": 2, "mW": 2, "nV/rtHz": 1, "MHz": 3,
-            "deg": 2, "uA": 2, "um2": 0, "%": 2, "times": 1, "": 3}
+            "deg": 2, "uA": 1, "V": 3, "um2": 0, "%": 2, "times": 1, "": 3}
 
 
 # ------------------------------------------------------------------
@@ -375,6 +375,29 @@ def units_table(units_folder):
                        "sigma C, ngspice (%)", "sigma C, model (%)", "mean C offset (%)"], rows)
 
 
+OPERATING = (
+    ("run.log",  "i_supply_ua",   "Supply current",                      "uA"),
+    ("post.log", "power_mw",      "Supply power",                        "mW"),
+    ("run.log",  "i_core_ua",     "Core current",                        "uA"),
+    ("run.log",  "i_follower_ua", "Follower current, each side",         "uA"),
+    ("run.log",  "i_tail_ua",     "Output tail current, each side",      "uA"),
+    ("run.log",  "v_cs_v",        "V_cs, vdd minus the RCPF input level", "V"),
+)
+
+
+def operating_table(folder, corners):
+    rows = []
+    for log, name, about, unit in OPERATING:
+        cells = []
+        for corner in corners:
+            figures = read_figures(folder / "startup" / corner / log, {name})
+            if name not in figures:
+                raise MeasureError(f"{folder / 'startup' / corner / log}: no {name}")
+            cells.append(f"{figures[name]:.3f}" if unit == "V" else number(figures[name], unit))
+        rows.append([f"{about} ({unit})"] + cells)
+    return list_table(["Quantity"] + corners, rows)
+
+
 def model_table(folder, corners):
     base = folder / "model"
     logs = {corner: base / corner / "command.log" for corner in corners}
@@ -463,6 +486,7 @@ def generate(folder, config_path, core_folder=None, core_config_path=None, rcpf_
     ])
     lines += part("specification", spec_table(folder, config, values, limits))
     lines += part("own", spec_table(folder, config, values, own))
+    lines += part("operating", operating_table(folder, config["corners"]))
     for spec in mismatch:
         lines += part("mismatch", mismatch_tables(folder, values, spec, run_folder(rcpf_folder) if rcpf_folder else None))
     lines += part("stages", stage_table())

@@ -40,7 +40,7 @@ def figure():
 
 def save(fig, path):
     fig.tight_layout()
-    fig.savefig(path, dpi=DPI)
+    fig.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
     plt.close(fig)
     print(f"wrote {path}")
 

@@ -1,0 +1,277 @@
+=========================
+wakiq-polyphase datasheet
+=========================
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part run
+   :end-before: .. end run
+
+1. Description
+==============
+
+wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on IHP SG13G2. The I and Q mixer outputs enter two differential input ports. Each port is AC coupled on chip and buffered by a PMOS source follower (ppf_buffer). The followers drive a passive three-stage RC polyphase filter (ppf_rcpf) in rppd and cap_cmim, whose pole frequencies are 5.97, 9.84 and 16.23 MHz at typical. Each of its two differential outputs is amplified by a degenerated NMOS pair with rppd loads (ppf_outstage). A constant-gm bias with its own start-up (ppf_bias) feeds the followers, the output-stage tails and the gate bias of the followers and of the output pairs. The filter serves the 7 to 14 MHz band from one 1.2 V rail. Nothing is clocked, and the IP contains no logic.
+
+.. code-block:: text
+
+             vdd ──────────────┬───────────────────┬───────────────────┐
+                     ppf_bias (constant-gm core, start-up, replica)      │
+                         pbias │vg_buf ntail,vg_pair │                   │
+    in_i_p/n ─┤├─ ppf_buffer ──┼─ ph0,ph180 ┐        │                   │
+    in_q_p/n ─┤├─ ppf_buffer ──┼─ ph90,ph270┴─ ppf_rcpf ─ o0,o180 ─ ppf_outstage ─ out_i_p/n
+                               │              (3 stages)  o90,o270 ─ ppf_outstage ─ out_q_p/n
+             vss ──────────────┴───────────────────────────────────────────────────┘
+
+The wanted sequence is the one in which in_q leads in_i by 90 degrees, and in the passband out_q then leads out_i by 90 degrees. The image is the opposite sequence. Image rejection is measured by superposition, as in "Measurement of Frequency Response for Fully Differential Polyphase Filters without Using Quadrature Oscillator", equation (4). One port is driven at a time through its source resistance while the other sits at its common mode, and the complex responses are combined as abs(T11 + j T12) for the passband and abs(T11 - j T12) for the image, and the same for port 2. No quadrature source enters the measurement.
+
+Every figure in this datasheet comes from |run-detail| unless another run is named. In that run the RCPF core is its drawn layout, extracted with capacitance only, and the bias, buffers and output stages are their schematic netlists with the kit's wire loads. signoff labels such a mixed run "schematic" in its values. The tables below mark these figures "extracted core".
+
+2. Ports
+========
+
+The ports of ppf_top, in the order of its subcircuit line, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - Positive supply, 1.08 to 1.32 V
+   * - vss
+     - supply
+     - Ground, also the substrate and the rppd bodies
+   * - in_i_p, in_i_n
+     - input, port 1
+     - I input, AC coupled on chip (phases ph0 and ph180)
+   * - in_q_p, in_q_n
+     - input, port 2
+     - Q input, AC coupled on chip (phases ph90 and ph270)
+   * - out_i_p, out_i_n
+     - output, port 1
+     - I output, from the outputs o0 and o180 of the RCPF through ppf_outstage
+   * - out_q_p, out_q_n
+     - output, port 2
+     - Q output, from the outputs o90 and o270 of the RCPF through ppf_outstage
+
+3. Operating conditions
+=======================
+
+The testbenches apply the conditions in the following table. The signal source and the load are those of every bench through its shared fixture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.2 V typical, 1.08 to 1.32 V. Benches that start from power-up ramp vdd from 0 V in 100 ns.
+   * - Temperature
+     - -40 to 125 C
+   * - Source
+     - 200 ohm per side on each input, noiseless, around a common mode of vdd / 2. The inputs are AC coupled, so the architecture allows any common mode from 0 to vdd, but only vdd / 2 was simulated.
+   * - Full-scale input
+     - 400 mVppd per port at 10 MHz
+   * - Load
+     - 0.5 pF per output to vss, the next stage's input
+   * - Wanted sequence
+     - in_q leading in_i by 90 degrees
+
+The sign-off corners are given in the following table. Slow corners take the largest RC product and fast corners the smallest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - rppd and cap_cmim
+     - vdd (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typical
+     - 1.2
+     - 27
+   * - slow_cold
+     - ss
+     - worst case
+     - 1.08
+     - -40
+   * - slow_hot
+     - ss
+     - worst case
+     - 1.08
+     - 125
+   * - fast_cold
+     - ff
+     - best case
+     - 1.32
+     - -40
+   * - fast_hot
+     - ff
+     - best case
+     - 1.08
+     - 125
+
+4. Electrical characteristics
+=============================
+
+4.1 Rows of the specification
+-----------------------------
+
+The rows of the specification are given in the following table, with the minimum, the typical value at tt and the maximum over the corners at which each row runs. The mismatch row gives the worst and the mean of its 30 samples at tt instead. Stretch rows gate nothing. A row with no value in the run is listed as not measured. The figures come from |run|, extracted core.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part specification
+   :end-before: .. end specification
+
+4.2 Design rules of the IP
+--------------------------
+
+The IP's own rows, which hold its design rules beside the specification's rows, are given in the following table from the same run.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part own
+   :end-before: .. end own
+
+4.3 Supply and bias
+-------------------
+
+The startup bench prints the supply current and the bias currents from its operating point at full supply, and the supply power over the last 2 us of a start from 0 V. They are given in the following table from |run|, extracted core.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part operating
+   :end-before: .. end operating
+
+5. Typical curves
+=================
+
+5.1 Image rejection
+-------------------
+
+Image rejection against frequency at every corner is shown below, with the 30 mismatch samples at tt in grey. Each curve is the worse of the two output ports, formed by the superposition code from the ac bench's data. The three notches move together with the RC product over the corners, and the band from 7 to 14 MHz stays within the equiripple region at every corner.
+
+.. figure:: datasheet_irr.png
+
+   Image rejection, worse port, at the five corners and 30 mismatch samples at tt (|run|, extracted core).
+
+5.2 Passband gain
+-----------------
+
+The passband gain of both ports at every corner is shown below.
+
+.. figure:: datasheet_gain.png
+
+   Passband gain, abs(T11 + j T12) at port 1 and abs(T21 + j T22) at port 2 (|run|, extracted core).
+
+5.3 Noise
+---------
+
+The output noise density of each port from .noise is referred to that port's own source, as ngspice's .noise refers it (onoise of port k over abs(Tkk)). The noise bench also prints the coherent referral to the passband gain, which reads half as much because abs(T12) nearly equals abs(T11).
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density at tt, onoise over abs(Tkk) (|run|, extracted core).
+
+5.4 Distortion
+--------------
+
+The harmonics of both outputs at tt, with both ports driven in quadrature at 400 mVppd and 10 MHz, are shown below. They are fitted over the last 16 periods of the thd bench's transient, as the THD measurement does. The third harmonic dominates, and the even harmonics stay near -110 dBc because the chain is fully differential.
+
+.. figure:: datasheet_thd.png
+
+   Harmonics 2 to 9 against the fundamental at tt (|run|, extracted core).
+
+5.5 Start-up
+------------
+
+The bias core's current after a 100 ns supply ramp from 0 V is shown below at every corner, read as the voltage across the core resistor against its value in the bench's operating point. The start-up time of each run is taken when every watched bias node enters and stays within 2 % of its running value.
+
+.. figure:: datasheet_startup.png
+
+   Core current against time from 90 % of vdd, first start of the startup bench (|run|, extracted core).
+
+6. Mismatch
+===========
+
+6.1 Element mismatch
+--------------------
+
+The kit's mismatch libraries give rppd a sheet term of 1.5 % um / sqrt(W L) and width and length terms of 0.01 um^1.5 each, and cap_cmim a term of 1 % um / sqrt(W L) on the whole capacitor. The resulting sigmas of the schematic elements of each stage, and the 3-sigma mismatch of the RC product of two elements, are given in the following table. They come from the kit's equations at tt.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part stages
+   :end-before: .. end stages
+
+The equations were checked against ngspice 45 with 200 seeded units of every stage's rppd and cap_cmim in one deck (``make unit-mismatch``, seed 1), with the results in the following table. Note that the kit draws the number of standard deviations of every rppd term as gauss(1, 1, 1), so each rppd instance also sits one sigma of each term off its nominal value, about +0.1 % for these sizes. This offset is the same on all four phases of a stage, so it moves the notches slightly but adds no image. The nodal analysis below keeps it, because ngspice's samples carry it too.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part units
+   :end-before: .. end units
+
+6.2 Nodal Monte Carlo of the RCPF alone
+---------------------------------------
+
+The RCPF alone was analysed by nodal AC analysis (measure/nodal_montecarlo.py) with the element values of the ppf_rcpf schematic at tt, including the rppd heads and end capacitances and the series resistance of cap_cmim. Every phase is driven through 180 ohm and every output is loaded with 73 fF, as the rcpf bench does. Without mismatch the nodal network agrees with the rcpf bench on the schematic core to within 0.01 dB in image rejection and 0.001 dB in gain. Each resistor and capacitor was drawn with its own mismatch, 4000 samples at seed 1, and the image rejection at 10 MHz was formed from the four transfers as the superposition code forms it, the worse of the two ports.
+
+The distribution of the 30 samples of the whole filter at tt is given beside it in the following table. A third column gives 300 samples of the RCPF schematic alone in ngspice with the same source and load (``make rcpf-mismatch``, seeds 1 to 300), where it has been run.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part mismatch
+   :end-before: .. end mismatch
+
+.. figure:: datasheet_mismatch.png
+
+   Image rejection at 10 MHz under mismatch: 30 samples of the whole filter (|run|, extracted core), 300 samples of the RCPF schematic alone in ngspice, and 4000 nodal samples of the RCPF schematic alone.
+
+The nodal analysis and ngspice agree on the RCPF alone. The whole filter sits about 3 dB lower because its samples carry more than the RCPF's element mismatch. They also carry the mismatch of the buffers and of the output stages, and the extracted wiring of the core. Without mismatch the whole filter rejects the image at 10 MHz by 62.0 dB in this run, against 66.3 dB for the RCPF schematic alone in the nodal analysis and in the rcpf bench. The nodal analysis carries none of these. Its spread is also wider in dB, because the same random image added to the larger nominal image of the extracted core moves the rejection less.
+
+6.3 Image budget at 10 MHz
+--------------------------
+
+The image that each term of the architecture's budget adds at 10 MHz at tt, relative to the wanted signal, is compared in the following table with the nodal analysis ("wakiq-polyphase architecture", section 4.2). A random term is read as three times the RMS length of the vector that it adds to the nominal image. The R ratio term comes out about a quarter below the budget's figure.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part budget
+   :end-before: .. end budget
+
+7. Model
+========
+
+The real-number SystemVerilog model of the filter, to be run in Verilator and in Icarus Verilog, is not part of |run|. Its figures at every corner are taken from the model bench's logs in the sign-off run and given in the following table, which reads not run where the bench has not run.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part model
+   :end-before: .. end model
+
+8. Layout
+=========
+
+Only the RCPF core is drawn. Each stage is its own 4 x 4 common-centroid array of unit capacitors, every phase with one unit in each quadrant and the same neighbours, surrounded by a ring of narrow dummy strips. Each stage's resistors are split into two series halves, interdigitated with a dummy bar at each end. The four phases are routed with equal length and equal neighbours. The drawn core is shown below.
+
+.. figure:: ppf_rcpf_layout.png
+
+   The drawn RCPF core, 436.7 by 215.5 um, metals, vias, MIM and poly.
+
+The core alone is judged by its own sign-off configuration, whose figures are given in the following table from |core-run| (``signoff run signoff/ppf_rcpf.toml``), on the extracted layout. Its bench drives the four phases through 180 ohm and loads each output with 73 fF.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part core
+   :end-before: .. end core
+
+9. Limitations
+==============
+
+The following are not covered by this datasheet or by the runs behind it.
+
+- The buffers, the output stages and the bias are not drawn. Their figures come from schematics with the kit's wire loads.
+- The real-number model and its fault are not built yet, so the model's agreement row reads not measured.
+- The start-up fault (the start-up device left open) fails the start-up row at tt, slow_cold and fast_cold only. At slow_hot and fast_hot the core starts from leakage within the 2 us row.
+- The IP has no power-down mode and no second centre frequency.
+- Noise comes from .noise only. No transient noise was simulated.
+- Mismatch was run at tt only, with 30 samples of the whole filter.
+- The corner crossings outside the five sign-off corners were run once outside CI ("Operating points", section 3), and are not part of these tables.
+- THD counts harmonics 2 to 9 of one 10 MHz tone at 400 mVppd. Intermodulation and the input range above full scale were not simulated.
