@@ -232,7 +232,7 @@ The nodal analysis and ngspice agree on the RCPF alone. The whole filter sits ab
 6.3 Image budget at 10 MHz
 --------------------------
 
-The image that each term of the architecture's budget adds at 10 MHz at tt, relative to the wanted signal, is compared in the following table with the nodal analysis ("wakiq-polyphase architecture", section 4.2). A random term is read as three times the RMS length of the vector that it adds to the nominal image. The R ratio term comes out about a quarter below the budget's figure.
+The image that each term of the architecture's budget adds at 10 MHz at tt, relative to the wanted signal, is compared in the following table with the nodal analysis ("wakiq-polyphase architecture", section 4.2). A random term is read as three times the RMS length of the vector that it adds to the nominal image. Note that the budget's R ratio term of 1.2e-3 is such an image, and not the mismatch of an RC product, which reaches 3.7e-3 to 5.2e-3 at 3 sigma in one stage (section 6.1). The nodal R ratio term comes out about a fifth below the budget's figure.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part budget
