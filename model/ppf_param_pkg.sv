@@ -59,12 +59,11 @@ package ppf_param_pkg;
   endfunction
 
   function automatic bit is_index(string text);
-    if (text.len() == 0 || text.len() > 3)
-      return 0;
+    bit digits;
+    digits = text.len() > 0 && text.len() <= 3;
     for (int k = 0; k < text.len(); k++)
-      if (!is_digit(text[k]))
-        return 0;
-    return 1;
+      digits &= is_digit(text[k]);
+    return digits;
   endfunction
 
   // Decimal only, as %.12e writes it. The simulators' own readers differ
@@ -325,25 +324,29 @@ package ppf_param_pkg;
     end
     $fclose(file);
 
-    // every entry present
-    if (!seen_step)      return $sformatf("%s: no entry step 0 0", path);
-    if (!seen_frequency) return $sformatf("%s: no entry freq 0 0", path);
-    if (!seen_settle)    return $sformatf("%s: no entry settle 0 0", path);
-    if (!seen_window)    return $sformatf("%s: no entry window 0 0", path);
-    for (int s = 1; s <= STAGES; s++)
-      for (int p = 0; p < PHASES; p++) begin
-        if (!seen_r[s][p]) return $sformatf("%s: no entry r %0d %0d", path, s, p);
-        if (!seen_c[s][p]) return $sformatf("%s: no entry c %0d %0d", path, s, p);
+    // Every entry present. Icarus Verilog crashes on a return from
+    // inside a for loop, so one miss is kept and reported after.
+    message = "";
+    if (!seen_step)      message = "step 0 0";
+    if (!seen_frequency) message = "freq 0 0";
+    if (!seen_settle)    message = "settle 0 0";
+    if (!seen_window)    message = "window 0 0";
+    for (int s = STAGES; s >= 1; s--)
+      for (int p = PHASES - 1; p >= 0; p--) begin
+        if (!seen_c[s][p]) message = $sformatf("c %0d %0d", s, p);
+        if (!seen_r[s][p]) message = $sformatf("r %0d %0d", s, p);
       end
-    for (int p = 0; p < PHASES; p++) begin
-      if (!seen_rout[p]) return $sformatf("%s: no entry rout %0d 0", path, p);
-      if (!seen_cin[p])  return $sformatf("%s: no entry cin %0d 0", path, p);
+    for (int p = PHASES - 1; p >= 0; p--) begin
+      if (!seen_cin[p])  message = $sformatf("cin %0d 0", p);
+      if (!seen_rout[p]) message = $sformatf("rout %0d 0", p);
     end
-    for (int k = 0; k < PORTS; k++) begin
-      if (!seen_gbuf[k]) return $sformatf("%s: no entry gbuf %0d 0", path, k);
-      if (!seen_fhp[k])  return $sformatf("%s: no entry fhp %0d 0", path, k);
-      if (!seen_gout[k]) return $sformatf("%s: no entry gout %0d 0", path, k);
+    for (int k = PORTS - 1; k >= 0; k--) begin
+      if (!seen_gout[k]) message = $sformatf("gout %0d 0", k);
+      if (!seen_fhp[k])  message = $sformatf("fhp %0d 0", k);
+      if (!seen_gbuf[k]) message = $sformatf("gbuf %0d 0", k);
     end
+    if (message != "")
+      return $sformatf("%s: no entry %s", path, message);
 
     // The correlation needs whole periods of whole steps
     value = 1.0 / (frequency * step);
