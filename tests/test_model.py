@@ -18,8 +18,7 @@ import superposition
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-NONIDEAL = CASES / "model_nonideal.txt"
-ROTATED  = CASES / "model_capacitor_rotated.patch"
+ROTATED = CASES / "model_capacitor_rotated.patch"
 
 
 # The runner is loaded from its file without writing bytecode beside
@@ -76,19 +75,6 @@ def rejection(phasors):
 def product_rejection_db(stages, omega):
     image = np.prod([(1 - omega * r * c) / (1 + omega * r * c) for r, c in stages])
     return -20 * math.log10(abs(image))
-
-
-def read_params(path):
-    params = {name: {} for name in ("r", "c", "cg", "cc", "rout", "gbuf", "fhp", "cin", "gout")}
-    for line in path.read_text().splitlines():
-        name, first, second, value = line.split()
-        if name in model_network.SCALARS:
-            params[name] = float(value)
-        elif name in ("r", "c", "cc"):
-            params[name][int(first), int(second)] = float(value)
-        else:
-            params[name][int(first)] = float(value)
-    return params
 
 
 # ------------------------------------------------------------------
@@ -200,8 +186,60 @@ def test_rcpf_step_warps_frequency(model, tmp_path):
 # Unequal phases with parasitics
 # ------------------------------------------------------------------
 
-def test_simulators_agree(model):
-    results = {simulator: simulate.run(simulator, NONIDEAL, model(simulator))[0]
+# Typed in near the drawn core at typical: each R and C a few tenths of
+# a percent off, bottom-plate and phase-to-phase capacitance, the
+# floating substrate, and ports that differ. The buffer corner is the
+# lowest over the corners (0.12 MHz at slow_cold).
+R_SPREAD = ((+0.30, -0.20, +0.10, -0.40),        # percent, stage by phase
+            (-0.25, +0.15, +0.35, -0.05),
+            (+0.20, -0.30, -0.10, +0.25))
+C_SPREAD = ((-0.10, +0.20, -0.30, +0.15),
+            (+0.12, -0.18, +0.05, -0.22),
+            (-0.15, +0.25, +0.10, -0.05))
+LEVEL_CG = (150e-15, 342e-15, 151e-15, 66e-15)    # inputs, then bottom plates of stages 1 to 3
+PHASE_CG = (1.000, 1.004, 0.997, 1.002)
+
+
+def nonideal():
+    params = model_network.ideal(RCPF_STAGES, SPOT, settle=simulate.SETTLE_PERIODS,
+                                 window=simulate.WINDOW_PERIODS)
+    for stage, (resistance, capacitance) in enumerate(RCPF_STAGES, start=1):
+        for phase in range(4):
+            params["r"][stage, phase] = resistance * (1 + R_SPREAD[stage - 1][phase] / 100)
+            params["c"][stage, phase] = capacitance * (1 + C_SPREAD[stage - 1][phase] / 100)
+    params["cg"] = {4 * level + phase: LEVEL_CG[level] * PHASE_CG[phase]
+                    for level in range(4) for phase in range(4)}
+
+    # neighbours and opposites within a level, next level, substrate
+    coupling = {}
+    for level in range(4):
+        for phase in range(4):
+            a, b = sorted((4 * level + phase, 4 * level + (phase + 1) % 4))
+            coupling[a, b] = (8.1 + 0.05 * phase - 0.02 * level) * 1e-15
+        coupling[4 * level, 4 * level + 2] = (1.90 + 0.01 * level) * 1e-15
+        coupling[4 * level + 1, 4 * level + 3] = 1.95e-15
+    for level in range(3):
+        for phase in range(4):
+            coupling[4 * level + phase, 4 * level + 4 + (phase + 2) % 4] = (0.6 + 0.03 * phase) * 1e-15
+    for node in range(16):
+        coupling[node, 16] = (9.8 + 0.1 * (node % 5)) * 1e-15
+    params["cc"] = coupling
+
+    params["rout"] = {0: 180.4, 1: 179.1, 2: 180.9, 3: 179.6}
+    params["gbuf"] = {0: 0.872, 1: 0.869}
+    params["fhp"]  = {0: 0.12e6, 1: 0.125e6}
+    params["cin"]  = {0: 73.0e-15, 1: 73.4e-15, 2: 72.7e-15, 3: 73.2e-15}
+    params["gout"] = {0: 1.262, 1: 1.257}
+    return params
+
+
+@pytest.fixture
+def nonideal_file(tmp_path):
+    return model_network.write(tmp_path / "nonideal.txt", nonideal())
+
+
+def test_simulators_agree(model, nonideal_file):
+    results = {simulator: simulate.run(simulator, nonideal_file, model(simulator))[0]
                for simulator in simulate.SIMULATORS}
     verilator, icarus = (rejection(results[simulator]) for simulator in simulate.SIMULATORS)
     assert icarus == pytest.approx(verilator, abs=0.1)
@@ -212,10 +250,9 @@ def test_simulators_agree(model):
 
 # The same network solved in AC at the frequency the step maps the tone
 # to is what the trapezoidal model must converge on.
-def test_nonideal_against_nodal_solution(model):
-    params = read_params(NONIDEAL)
-    phasors, _ = simulate.run("verilator", NONIDEAL, model("verilator"))
-    expected = model_network.phasors(params)
+def test_nonideal_against_nodal_solution(model, nonideal_file):
+    phasors, _ = simulate.run("verilator", nonideal_file, model("verilator"))
+    expected = model_network.phasors(nonideal())
     wanted, _ = sequences(expected)
     scale = min(abs(wanted[0]), abs(wanted[1]))
     for name in simulate.NAMES:
@@ -226,12 +263,9 @@ def test_nonideal_against_nodal_solution(model):
     assert abs(rejection(phasors)[0] - rejection(phasors)[1]) > 1
 
 
-# Defaults at the lowest buffer corner (0.12 MHz, slow_cold) against a
-# run twice as long
+# Defaults at the lowest buffer corner against a run twice as long
 def test_default_settling(model, tmp_path):
-    params = read_params(NONIDEAL)
-    assert (params["settle"], params["window"]) == (simulate.SETTLE_PERIODS, simulate.WINDOW_PERIODS)
-    assert min(params["fhp"].values()) == pytest.approx(0.12e6)
+    params = nonideal()
     run = runner(simulate, model("verilator"), "verilator", tmp_path)
     short = run(params)
     longer = run(dict(params, settle=2 * params["settle"], window=2 * params["window"]))
@@ -289,7 +323,7 @@ MESSAGES = {
 @pytest.mark.parametrize("case", sorted(MESSAGES))
 def test_bad_file_fails(model, tmp_path, simulator, case):
     path = tmp_path / "params.txt"
-    path.write_text("\n".join(edited(NONIDEAL.read_text().splitlines(), case)) + "\n")
+    path.write_text("\n".join(edited(model_network.lines(nonideal()), case)) + "\n")
     with pytest.raises(simulate.ModelError, match=MESSAGES[case]):
         simulate.run(simulator, path, model(simulator))
     assert not (model(simulator) / simulate.RESULTS).exists()
@@ -320,19 +354,19 @@ def test_short_results_fail(tmp_path):
         simulate.read_results(tmp_path / "absent.txt")
 
 
-def test_unbuilt_and_unknown_fail(tmp_path):
+def test_unbuilt_and_unknown_fail(tmp_path, nonideal_file):
     with pytest.raises(simulate.ModelError, match="not built"):
-        simulate.run("icarus", NONIDEAL, tmp_path)
+        simulate.run("icarus", nonideal_file, tmp_path / "empty")
     with pytest.raises(simulate.ModelError, match="unknown simulator"):
         simulate.build("xcelium", tmp_path)
     with pytest.raises(simulate.ModelError, match="is not installed"):
         simulate.tool("no-such-simulator")
 
 
-def test_command_line(model):
+def test_command_line(model, nonideal_file):
     folder = model("icarus")
     command = [sys.executable, str(ROOT / "model" / "simulate.py"), "icarus"]
-    done = subprocess.run(command + [str(NONIDEAL), str(folder), "--no-build"],
+    done = subprocess.run(command + [str(nonideal_file), str(folder), "--no-build"],
                           capture_output=True, text=True, check=False)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
