@@ -4,11 +4,12 @@
 
 package ppf_param_pkg;
 
-  localparam int  STAGES   = 3;
-  localparam int  PHASES   = 4;
-  localparam int  NODES    = 17;
-  localparam int  PORTS    = 2;
-  localparam real STEP_MAX = 0.5e-9;
+  localparam int  STAGES    = 3;
+  localparam int  PHASES    = 4;
+  localparam int  NODES     = 17;
+  localparam int  PORTS     = 2;
+  localparam real STEP_MAX  = 0.5e-9;
+  localparam int  STEPS_MAX = 10_000_000;
 
   // ------------------------------------------------------------------
   // Values
@@ -357,6 +358,8 @@ package ppf_param_pkg;
     if (value > 1e-9 || value < -1e-9)
       return $sformatf("%s: step %g s does not divide the period of %g Hz into whole steps",
                        path, step, frequency);
+    if ($itor(settle_periods + window_periods) * period_samples > STEPS_MAX)
+      return $sformatf("%s: settle and window take more than %0d steps", path, STEPS_MAX);
     return "";
   endfunction
 

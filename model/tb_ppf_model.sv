@@ -23,8 +23,8 @@ module tb_ppf_model;
   real   sine   [];
   real   phasor_re [0:1][0:1];
   real   phasor_im [0:1][0:1];
-  real   sum_re [0:1];
-  real   sum_im [0:1];
+  real   sum_re    [0:1];
+  real   sum_im    [0:1];
 
   ppf_model dut (.clk, .load, .reset, .in_i, .in_q, .out_i, .out_q);
 

@@ -302,6 +302,9 @@ def edited(lines, case):
     if case == "step not dividing the period":
         return [line.replace("5.000000000000e-10", "4.900000000000e-10") if line.startswith("step ") else line
                 for line in lines]
+    if case == "run too long":
+        return [line.replace("5.000000000000e+01", "1.000000000000e+05") if line.startswith("settle ") else line
+                for line in lines]
     raise ValueError(case)
 
 
@@ -316,6 +319,7 @@ MESSAGES = {
     "fifth field": "5 fields",
     "step over 0.5 ns": "step 6.25e-10 s is outside",
     "step not dividing the period": "does not divide the period",
+    "run too long": "take more than 10000000 steps",
 }
 
 
