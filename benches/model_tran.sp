@@ -23,7 +23,7 @@ save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
 tran $&tran_step $&tran_stop 0 $&tran_step
 let out_i = v(out_i_p) - v(out_i_n)
 meas tran out_i_peak max out_i
-rusage totaltime
+rusage time
 .endc
 
 .end

@@ -26,8 +26,8 @@ OSDI       = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 SIMULATORS = ("verilator", "icarus")
 
 STEP       = 0.5e-9
-SETTLE     = 24
-WINDOW     = 16
+SETTLE     = 50
+WINDOW     = 10
 CORE_SWEEP = (2e6, 40e6)
 MODEL_GRID = np.geomspace(2e6, 40e6, 521)
 DECK_LIMIT = 600
