@@ -352,14 +352,14 @@ def measure(argv):
     reduction, _ = reduce_core(context)
     frequency, t11, t21, t12, t22 = core_block(context)
     target = model_fit.block_notches(frequency, t11, t21, t12, t22)
-    scales, fit_error, start_error = model_fit.fit_stage_scales(reduction.network, target, MODEL_GRID)
+    scales, _, start_error = model_fit.fit_stage_scales(reduction.network, target, MODEL_GRID)
     note("block notches " + " ".join(f"{value / 1e6:.5f}" for value in target) + " MHz")
 
     # buffers and output stages
     gbuf, fhp, rout = buffer_block(context)
     gout, cin = outstage_block(context)
 
-    # parameter file, then its own AC
+    # parameter file, then the notches and AC of what it holds
     network = reduction.network.scaled(scales)
     network.rout, network.gbuf, network.fhp = rout, gbuf, fhp
     network.cin, network.gout = cin, gout
@@ -367,6 +367,7 @@ def measure(argv):
     parameters = context.folder / "model.params"
     model_fit.write_parameters(parameters, network)
     network = model_fit.read_parameters(parameters)
+    fit_error = 100 * float(np.max(np.abs(model_fit.network_notches(network, MODEL_GRID) / target - 1)))
     python = model_fit.figures_at_tone(*[value[0] for value in model_fit.model_response(network, [TONE])])
 
     irr_transistor, gain_transistor_min, gain_transistor_max = whole_circuit(context)

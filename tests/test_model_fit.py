@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import model_bench
 import model_fit
 from datafile import MeasureError
 from model_fit import Network, node
@@ -367,3 +368,63 @@ def test_flat_block_result_fails():
     flat = np.full(len(frequency), 0.5 + 0.1j)
     with pytest.raises(MeasureError):
         model_fit.block_notches(frequency, flat, -1j * flat, flat, flat)
+
+
+# ------------------------------------------------------------------
+# Bench helpers
+# ------------------------------------------------------------------
+
+def test_corner_of_a_first_order_high_pass():
+    frequency = np.geomspace(1e4, 40e6, 461)
+    for corner in (0.12e6, 0.38e6):
+        response = 0.95 * 1j * frequency / (1j * frequency + corner)
+        found = model_bench.corner_frequency(frequency, np.abs(response), "case")
+        assert found == pytest.approx(corner, rel=2e-3)
+
+
+def test_corner_never_reached_fails():
+    frequency = np.geomspace(1e6, 40e6, 100)
+    with pytest.raises(MeasureError):
+        model_bench.corner_frequency(frequency, np.ones(len(frequency)), "case")
+
+
+def test_gain_keeps_its_sign():
+    assert model_bench.real_gain(-0.9 + 0.1j, "case") == pytest.approx(-abs(-0.9 + 0.1j))
+    assert model_bench.real_gain(1.2 - 0.3j, "case") == pytest.approx(abs(1.2 - 0.3j))
+    with pytest.raises(MeasureError):
+        model_bench.real_gain(0j, "case")
+
+
+RAW = """Title: devices
+Date: now
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 3
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\ti(vr0_1_quiet)\tcurrent
+\t2\tvr0_1_body#branch\tcurrent
+Values:
+ 0\t1.000000000000000e+07,0.000000000000000e+00
+\t7.9e-04,1.0e-09
+\t-1.0e-12,1.5e-07
+"""
+
+
+def test_raw_file_currents(tmp_path):
+    (tmp_path / "a.raw").write_text(RAW)
+    vectors = model_bench.read_ascii_raw(tmp_path / "a.raw")
+    assert model_bench.branch_current(vectors, "vr0_1_quiet") == pytest.approx(7.9e-4 + 1e-9j)
+    assert model_bench.branch_current(vectors, "vr0_1_body") == pytest.approx(-1e-12 + 1.5e-7j)
+    with pytest.raises(MeasureError):
+        model_bench.branch_current(vectors, "vc0_quiet")
+
+
+def test_short_raw_file_fails(tmp_path):
+    (tmp_path / "a.raw").write_text(RAW.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_ascii_raw(tmp_path / "a.raw")
+    (tmp_path / "b.raw").write_text("garbage\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_ascii_raw(tmp_path / "b.raw")
