@@ -8,7 +8,7 @@ wakiq-polyphase rcpf testbench
 * output stage's input capacitance.
 
 .param rsource   = 180
-.param cin_stage = 73f
+.param cin_stage = 89f
 
 xdut ph0 ph90 ph180 ph270 o0 o90 o180 o270 0 ppf_rcpf
 
@@ -29,7 +29,8 @@ esrc_270 src_270 cm  drive_q 0  -0.5
 rsrc_90  src_90  ph90   {rsource}
 rsrc_270 src_270 ph270  {rsource}
 
-* output stage inputs, 73 fF each at 7 to 14 MHz (AC run of ppf_outstage at tt)
+* output stage inputs, 89 fF each at 10 MHz (model bench, differential AC
+* run of ppf_outstage at tt; 86 to 93 fF over the corners)
 cin_0    o0      0   {cin_stage}
 cin_90   o90     0   {cin_stage}
 cin_180  o180    0   {cin_stage}

@@ -12,9 +12,9 @@ import nodal_montecarlo as nodal
 import superposition
 from datafile import MeasureError
 
-# rcpf bench on the ppf_rcpf schematic at tt, 180 ohm source and 73 fF
+# rcpf bench on the ppf_rcpf schematic at tt, 180 ohm source and 89 fF
 # load (signoff sim signoff/ppf_rcpf.toml rcpf --corner tt --schematic)
-NGSPICE = {"irr_min_db": 44.961, "irr_10m_db": 66.308, "gain_min_db": 0.24447, "gain_max_db": 0.61214}
+NGSPICE = {"irr_min_db": 44.961, "irr_10m_db": 66.308, "gain_min_db": 0.21237, "gain_max_db": 0.59246}
 
 
 def sweep():
