@@ -215,7 +215,7 @@ The equations were checked against ngspice 45 with 200 seeded units of every sta
 6.2 Nodal Monte Carlo of the RCPF alone
 ---------------------------------------
 
-The RCPF alone was analysed by nodal AC analysis (measure/nodal_montecarlo.py) with the element values of the ppf_rcpf schematic at tt, including the rppd heads and end capacitances and the series resistance of cap_cmim. Every phase is driven through 180 ohm and every output is loaded with 73 fF, as the rcpf bench does. Without mismatch the nodal network agrees with the rcpf bench on the schematic core to within 0.01 dB in image rejection and 0.001 dB in gain. Each resistor and capacitor was drawn with its own mismatch, 4000 samples at seed 1, and the image rejection at 10 MHz was formed from the four transfers as the superposition code forms it, the worse of the two ports.
+The RCPF alone was analysed by nodal AC analysis (measure/nodal_montecarlo.py) with the element values of the ppf_rcpf schematic at tt, including the rppd heads and end capacitances and the series resistance of cap_cmim. Every phase is driven through 180 ohm and every output is loaded with 89 fF, as the rcpf bench does. Without mismatch the nodal network agrees with the rcpf bench on the schematic core to within 0.01 dB in image rejection and 0.001 dB in gain. Each resistor and capacitor was drawn with its own mismatch, 4000 samples at seed 1, and the image rejection at 10 MHz was formed from the four transfers as the superposition code forms it, the worse of the two ports.
 
 The distribution of the 30 samples of the whole filter at tt is given beside it in the following table. A third column gives 300 samples of the RCPF schematic alone in ngspice with the same source and load (``make rcpf-mismatch``, seeds 1 to 300), where it has been run.
 
@@ -241,11 +241,19 @@ The image that each term of the architecture's budget adds at 10 MHz at tt, rela
 7. Model
 ========
 
-The real-number SystemVerilog model of the filter, to be run in Verilator and in Icarus Verilog, is not part of |run|. Its figures at every corner are taken from the model bench's logs in the sign-off run and given in the following table, which reads not run where the bench has not run.
+The real-number SystemVerilog model (model/) is written as the node equations of the filter. The RCPF carries a separate R and main C for each phase of each stage, the capacitance of every node to ground and between nodes (phase to phase, across stages and to the core's substrate net), 17 nodes in all. Each buffer is a gain, a first-order high-pass corner and an output resistance per phase, and each output stage a gain and an input capacitance per input. The network is integrated by the trapezoidal rule at 0.5 ns. Both ports are driven in turn by a 10 MHz cosine, and each output's phasor is taken by correlation over 10 whole periods after 50 periods of settling. The image rejection is then formed from the four phasors exactly as the superposition code forms it.
+
+The model bench fits the model at each corner of the sign-off run from block runs of the same netlists that the other benches simulate. The core's capacitances are read from its extracted netlist, with the values of cap_cmim and of rppd's capacitance to its body taken from AC runs of each device geometry at the corner. Each stage's R is then fitted, one scale for its four phases, so that the model's six image notches (three at each output port) match those of an AC run of the extracted core alone. The buffers' gain, high-pass corner and output resistance and the output stages' gain and input capacitance come from AC runs of those blocks at the corner, biased by ppf_bias. The bench then runs the model in Verilator and in Icarus Verilog and the whole circuit in AC, as the ac bench drives it. The figures of the model bench in |run| are given in the following table.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part model
    :end-before: .. end model
+
+The model agrees with the transistors within 0.06 dB at every corner, against the specification's 3 dB, and Verilator and Icarus Verilog give the same phasors. The largest error is at tt, where 10 MHz lies 2.7 % above the extracted core's middle notch (9.74 MHz) and the rejection is highest and most sensitive to the middle stage's RC product (design review R5). Of its 0.05 dB, 0.03 dB is the trapezoidal rule's frequency warping at 0.5 ns against an exact AC solution of the same parameters, and 0.02 dB lies between that AC solution and the transistors. The model's passband gain reads 0.06 to 0.13 dB above the whole circuit's gain at 10 MHz.
+
+The speed figures compare the model's two records of 6 us each, with the simulator's own start, against the analysis time of one ngspice transient of the whole circuit over one such record, so they favour ngspice by about a factor of 2.
+
+A slip in a buffer or an output stage that is the same on every phase does not move the image rejection of a four-fold symmetric network (design review D5). The model's own gain rows therefore hold its passband gain to 0 plus or minus 3 dB, and the planted fault outstage_loads_long (both output-stage loads drawn 21.64 um long in place of 11.64 um) is entered twice. It fails the passband gain row on transistors (4.37 dB at fast_cold) and the model's gain row (4.06 dB at fast_cold), and signoff reports both caught in |run|.
 
 8. Layout
 =========
@@ -256,7 +264,7 @@ Only the RCPF core is drawn. Each stage is its own 4 x 4 common-centroid array o
 
    The drawn RCPF core, 436.7 by 215.5 um, metals, vias, MIM and poly.
 
-The core alone is judged by its own sign-off configuration, whose figures are given in the following table from |core-run| (``signoff run signoff/ppf_rcpf.toml``), on the extracted layout. Its bench drives the four phases through 180 ohm and loads each output with 73 fF.
+The core alone is judged by its own sign-off configuration, whose figures are given in the following table from |core-run| (``signoff run signoff/ppf_rcpf.toml``), on the extracted layout. Its bench drives the four phases through 180 ohm and loads each output with 89 fF, the output stage's input capacitance at 10 MHz.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part core
@@ -268,8 +276,8 @@ The core alone is judged by its own sign-off configuration, whose figures are gi
 The following are not covered by this datasheet or by the runs behind it.
 
 - The buffers, the output stages and the bias are not drawn. Their figures come from schematics with the kit's wire loads.
-- The real-number model and its fault are not built yet, so the model's agreement row reads not measured.
-- The start-up fault (the start-up device left open) fails the start-up row at tt, slow_cold and fast_cold only. At slow_hot and fast_hot the core starts from leakage within the 2 us row.
+- The model holds each buffer and output stage to one real gain, so it is fitted for the 10 MHz figures and does not follow the gain's slope over the band.
+- The start-up fault (the start-up device left open) fails the start-up row at tt, slow_cold and fast_cold only. At slow_hot and fast_hot the core starts from leakage within the 2 us row (1.26 and 0.66 us), so the fault is not seen at those corners.
 - The IP has no power-down mode and no second centre frequency.
 - Noise comes from .noise only. No transient noise was simulated.
 - Mismatch was run at tt only, with 30 samples of the whole filter.

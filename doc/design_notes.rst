@@ -210,3 +210,69 @@ The rising resistor stubs coupled sideways in the order of the resistor row, and
 -----------------------------
 
 On a Tcl error Magic exits with code 0 and writes no GDS, so make went on with the old file. The layout rule now removes the GDS first and checks that it exists afterwards.
+
+6. Model and its bench
+======================
+
+6.1 Verilator unrolled the start-up
+-----------------------------------
+
+Verilator unrolled the start-up loops of the network model (stamping, Cholesky factor and Jacobi sweeps) into 17.6 MB of C++, and the build took 88 s. The model is built with ``--unroll-count 4``, which gives 350 kB of C++ and a 7 s build.
+
+6.2 Icarus and the parameter reader
+-----------------------------------
+
+Icarus Verilog 13 crashed on string arrays inside a function, rejected a ``case`` on a string, read a carriage return as a letter, and crashed on a ``return`` inside a for loop. The two simulators' ``$sscanf`` also disagreed on a missing field (-1 in Verilator, 2 in Icarus), and both took trailing text. The reader now holds each field in its own string, compares names in an if/else chain, tests whitespace by character code, records a missing entry and reports it after the loop, and splits and checks every field itself before converting it.
+
+6.3 Dense update too slow in Icarus
+-----------------------------------
+
+The step v[n+1] = (C/h + G/2)^-1 ((C/h - G/2) v[n] + b) as a dense 17 x 17 update took 0.6 ms a step in Icarus. Both matrices are symmetric, so the left one is factored once as K K^T and K^-1 (C/h - G/2) K^-T is diagonalised. Each step is then one multiply-add per mode and input, 75 us a step in Icarus, and it is the same trapezoidal step in another basis.
+
+6.4 Frequency warping of the trapezoidal rule
+---------------------------------------------
+
+At a 0.5 ns step the trapezoidal rule moves the tone by 8.2e-5 against the network's poles. Near the middle notch at typical this reads 0.03 to 0.04 dB below the exact AC of the same parameters (model bench, model_ac_difference_db). The model check of design review R5, whose middle C of -1 % puts the null within 0.2 % of 10 MHz, would read 0.46 dB off, so it runs at 0.1 ns. The model bench keeps 0.5 ns, because a shorter step would lengthen the timed ngspice transient as well.
+
+6.5 High-pass start in the model
+--------------------------------
+
+With 24 settling periods the buffers' high-pass start still moved the model's image rejection by 0.005 dB at typical. The bench settles for 50 periods and correlates 10, which agree with 100 and 20 within 0.0003 dB.
+
+6.6 Substrate tie of the extraction
+-----------------------------------
+
+The extraction ties the core's substrate net to ground through 1 mohm, so node 16 of the model does not float. The tie is written as a capacitance to ground of the same admittance at 10 MHz (15.9 uF). On the schematic core, which has no substrate net, the same value keeps node 16 regular.
+
+6.7 Output stage's input capacitance
+------------------------------------
+
+The rcpf bench loaded each core output with 73 fF. Driven differentially at 10 MHz, as the model bench drives it, the output stage presents 89 fF at typical and 86 to 93 fF over the corners. The rcpf bench and the nodal Monte Carlo now use 89 fF.
+
+6.8 Notches of an asymmetric core
+---------------------------------
+
+In a core with 0.4 % spread between the phases the image notches of the two output ports differ by up to 2 %. The R fit therefore matches all six notches (three a port), never one a stage.
+
+6.9 Time of the ngspice transient
+---------------------------------
+
+``rusage totaltime`` prints nothing in ngspice 45, so the transient's time was missing. The timed deck reads ``rusage time``.
+
+7. Nodal Monte Carlo
+====================
+
+7.1 rppd end capacitance left out
+---------------------------------
+
+Without the capacitance of rppd's heads to its body (about 5 fF at each end) the nodal transfers of the RCPF were 0.9 % off the rcpf bench on the schematic core. With it they agree within 5e-5.
+
+7.2 rppd draws offset by one sigma
+----------------------------------
+
+The kit's rppd mismatch library draws the number of standard deviations of each term as gauss(1, 1, 1), whose mean is 1, so every rppd sample sits about 0.1 % above nominal (200 seeded units, ``make unit-mismatch``). The offset is the same on all four phases and adds no image, but it moves the notches. The nodal draw keeps it, so that it can be set against ngspice's samples.
+
+7.3 Two-point AC sweep wrote one row
+------------------------------------
+
+``ac lin 2 1e6 1.01e6`` wrote a single data row in ngspice 45, so the reader of the unit deck takes one row.

@@ -35,12 +35,12 @@ The plan was reviewed before any design work by working concrete cases through i
      - A bias that never starts reads as settled, and the function bench passes on a dead circuit.
      - serious
      - The start-up time is taken against the running values from the deck's operating point and reads the run length when a signal never settles. irr_db is printed only when the wanted tone is within 6 dB of the passband gain.
-     - Fault startup_open (the start-up device's drain left open) fails the startup row at tt (2.43 us), slow_cold (never settles in the 11 us run) and fast_cold (4.95 us), and signoff reports it caught. At slow_hot and fast_hot the core starts from leakage in 1.26 and 0.66 us, so the fault is not caught at every corner, which stands in the pending list. pytest cases for a dead circuit and for a signal that never settles.
+     - Fault startup_open (the start-up device's drain left open) fails the startup row at tt (2.43 us), slow_cold (never settles in the 11 us run) and fast_cold (4.95 us), and signoff reports it caught. At slow_hot and fast_hot the core starts from leakage in 1.26 and 0.66 us, so the fault is seen only at the other three corners. The design was not weakened to make it show there, and the README and the datasheet's limitations say so. pytest cases for a dead circuit and for a signal that never settles.
    * - R5
      - At typical, 10 MHz lies 1.6 % above the middle notch, so the model's figure is ill-conditioned against small RC errors.
      - serious
      - The model's RC products are fitted from the RCPF block's own notches to 0.1 %, with trapezoidal integration at 0.5 ns or less.
-     - Not built yet. The model stands in the pending list.
+     - The model bench at the five corners of the sign-off run: every image notch of the fitted core within 0.008 % of the extracted block's (own row model_fit), and the model within 0.05 dB of the transistors at tt (61.94 against 61.99 dB), a margin of 2.95 dB on the 3 dB row. pytest cases on a symmetric ideal core with the schematic's element values: a middle C of +1 % and -1 % gives the analytic -5.40 and +17.74 dB within 0.1 dB at a 0.1 ns step. These element values put the middle notch at 9.885 MHz, so 10 MHz lies 1.16 % above it rather than 1.6 %, and the review's -4.1 and +8.4 dB follow from the analytic product only with the poles at 5.97, 9.84 and 16.23 MHz (-4.17 and +8.48 dB, computed outside the tests). At 0.5 ns the trapezoidal rule moves the tone by 8.2e-5, 0.46 dB in the -1 % case, so that check runs at 0.1 ns ("Design notes", section 6.4).
    * - R6
      - A fault planted in the RCPF schematic stops reaching the benches once the core is drawn.
      - moderate
@@ -50,7 +50,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - The image-rejection budget mixed rows and summing rules.
      - moderate
      - One column per row, systematic terms linear and random terms RSS at 3 sigma.
-     - The ac bench's 30 mismatch samples (worst 59.5 dB at 10 MHz). The comparison with a nodal Monte Carlo of the RCPF comes with the datasheet, which is not built yet.
+     - The ac bench's 30 mismatch samples at tt, worst 56.05 dB at 10 MHz with the core extracted, against 4000 samples of a nodal Monte Carlo of the RCPF alone with the kit's mismatch equations and 300 ngspice samples of the RCPF schematic alone (datasheet, section 6). The nodal run puts the R ratio term at 9.4e-4 and the C ratio term at 9.3e-5 at 3 sigma, against the budget's 1.2e-3 and 1e-4, and its mean worst of 30 samples at 58.2 dB against 58.0 dB in ngspice.
 
 2. Second review of the plan
 ============================
@@ -85,7 +85,7 @@ A second review worked four more cases through the plan by reading alone. Each w
      - A model with one RC product per stage gives identical phases and cannot follow the extracted core's asymmetry within 3 dB.
      - serious
      - The model will carry separate R and C values for each phase and the phase-to-phase capacitances, fitted to the extracted block's complex T11, T12, T21 and T22 at the same corner.
-     - Not built yet. The rule stands in the model's row of the pending list.
+     - The model carries a separate R and C for each phase of each stage, the capacitance of every node to ground and between nodes, and the substrate net, read from the extracted netlist at each corner, and agrees with the transistors within 0.06 dB at all five corners (model bench, sign-off run).
 
 3. Review of the first cut
 ==========================
@@ -124,8 +124,8 @@ The first cut was reviewed once it had landed, on the circuits as built and on t
    * - D5
      - For a network with four-fold phase symmetry, symmetric source, load and shunt impedances drop out of the image rejection, so a symmetric slip in a block that the model is fitted from moves neither the model's image rejection nor the agreement row.
      - serious
-     - The model bench will also print the model's passband gain, held by an own row to 0 plus or minus 3 dB, and the model's fault will be a block slip that moves that gain, entered once against the gain row on transistors and once against the model's gain row.
-     - Not built yet. The model and its fault stand in the pending list.
+     - The model bench also prints the model's passband gain, held by the own rows model_gain_low and model_gain_high to 0 plus or minus 3 dB. The model's fault is a block slip that moves that gain, entered once against the gain row on transistors and once against the model's gain row.
+     - Fault outstage_loads_long (both output-stage loads drawn 21.64 um long in place of 11.64 um) fails gain_high on transistors (4.37 dB at fast_cold, three corners outside) and model_gain_high (4.06 dB at fast_cold, three corners outside), and signoff reports both entries caught. The clean model's gain reads -1.42 to -0.14 dB, and its image rejection agrees with the transistors within 0.06 dB at all five corners.
    * - D6
      - Full-size dummy units round each array would take more area than the core's budget (115,000 um2 for three 6 x 6 arrays before any resistor or wiring).
      - moderate

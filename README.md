@@ -23,7 +23,7 @@ Two commands do all the set-up on a fresh machine of this kind and run the work.
 | `make results` | Main job. Sets up the Python environment, netlists the leaf cells, draws the RCPF core and runs every testbench on the whole filter at the typical corner, with the core extracted, printing each figure against its limit. |
 | `make test` | Tests. The same set-up, then the measurement code's pytest cases, then `signoff run` on every configuration in `signoff/`, then the pending list `signoff/pending`. CI runs this through `.ci/run`. |
 
-The project needs ngspice 45, xschem, Magic 8.3, GNU make, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this workplace. The set-up makes a virtual environment in `build/venv` (installing Debian's python3-venv where it is missing) and installs numpy, pytest and the klayout module into it. Every Python step runs from there. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the IP is not signed off yet. `make crossings` runs the corner crossings outside CI, and `make layout-plot` redraws the layout picture `doc/ppf_rcpf_layout.png` from the built GDS.
+The project needs ngspice 45, xschem, Magic 8.3, GNU make, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this workplace. The model needs Verilator 5 and Icarus Verilog 13, which the machine image carries. The set-up makes a virtual environment in `build/venv` (installing Debian's python3-venv where it is missing) and installs numpy, scipy, matplotlib, pytest and the klayout module into it. Every Python step runs from there. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the IP is not signed off yet. The datasheet is `doc/datasheet.rst`. `make datasheet` regenerates its tables and plots from the last sign-off run in `build/signoff/polyphase/spec`, and never starts signoff itself. `make rcpf-mismatch` (300 mismatch samples of the RCPF schematic alone) and `make unit-mismatch` (200 seeded units of each stage's rppd and cap_cmim) make the datasheet's mismatch comparisons outside CI. `make crossings` runs the corner crossings outside CI, and `make layout-plot` redraws the layout picture `doc/ppf_rcpf_layout.png` from the built GDS.
 
 ## 2. Results
 
@@ -40,15 +40,20 @@ All figures below come from one run of `signoff run signoff/polyphase.toml` (as 
 | Supply power | at most 5.5 mW | 2.62 | | | | | startup |
 | Bias start-up | at most 2 us | 0.41 | 0.76 | 0.71 | 0.41 | 0.61 | startup |
 | Image rejection of a 10 MHz tone from power-up | at least 32 dB | 62.0 | 45.8 | 45.3 | 46.2 | 47.2 | function |
-| Model against transistors at 10 MHz | at most 3 dB | not built | | | | | model |
+| Model against transistors, image rejection at 10 MHz | at most 3 dB | 0.05 | 0.01 | 0.01 | 0.01 | 0.01 | model |
+| Model's passband gain at 10 MHz (own rows) | -3 to 3 dB | -0.64 | -0.34 | -1.25 | -0.14 | -1.42 | model |
 | Least margin above the knee at full scale (own row) | at least 50 mV | 85.6 | 81.0 | 72.4 | 82.5 | 84.9 | thd |
 | Phase of out_q against out_i (own row) | 80 to 100 deg | 90 | 90 | 90 | 90 | 90 | ac |
 | Input high-pass corner (own row) | at most 0.5 MHz | 0.19 | 0.12 | 0.18 | 0.25 | 0.35 | ac |
 | Core current at the operating point (own row) | at least 4 uA | 12.5 | 7.9 | 15.8 | 11.2 | 21.1 | startup |
 
-Rows marked own are the project's checks of its own design rules, beside the specification's rows. The stretch rows read 44.89 dB over the band at typical (at least 40 dB) and 44.94 dB at slow_hot (at least 35 dB), both on the extracted core. The noise bench also prints the coherent referral to the passband gain, 18.4 nV/rtHz at typical. All three planted faults are caught. The start-up device left open fails the start-up row at tt, slow_cold and fast_cold, but at slow_hot and fast_hot the core starts from leakage within the row, which stands in the pending list. The Q buffer's outputs exchanged at the RCPF fail the band image-rejection row, and the layout fault fails LVS. The corner crossings of `make crossings`, run once on this circuit, are given in "Operating points", section 3. Every device keeps at least 67.2 mV above its knee there.
+Rows marked own are the project's checks of its own design rules, beside the specification's rows. The stretch rows read 44.89 dB over the band at typical (at least 40 dB) and 44.94 dB at slow_hot (at least 35 dB), both on the extracted core. The noise bench also prints the coherent referral to the passband gain, 18.4 nV/rtHz at typical. All four planted faults are caught. The start-up device left open fails the start-up row at tt, slow_cold and fast_cold. At slow_hot and fast_hot the core starts from leakage within the row (1.26 and 0.66 us), so the fault shows only at the other three corners. The Q buffer's outputs exchanged at the RCPF fail the band image-rejection row, and the layout fault fails LVS. The output stage's loads drawn 21.64 um long in place of 11.64 um fail the passband gain row on transistors (4.37 dB at fast_cold) and, entered a second time, the model's own gain row (4.06 dB at fast_cold).
 
-The drawn core alone is judged by `signoff run signoff/ppf_rcpf.toml`, whose figures are given in the following table. It passes DRC with no error and matches its schematic in LVS. Its bench drives the four phases through 180 ohm and loads each output with 73 fF, the output stage's input capacitance.
+The real-number model (`model/`) is fitted at each corner from block runs that its bench makes in the same sign-off run. The extracted core's capacitances are read from its netlist, each stage's R is fitted to the core block's six image notches (within 0.008 % at every corner), and the buffers and output stages come from their own AC runs. At tt the model rejects the image at 10 MHz by 61.94 dB against 61.99 dB on transistors, and Verilator and Icarus give the same phasors. Its two records of 6 us (one a port) take 0.014 s in Verilator and 2.1 s in Icarus with the simulator's start, against 14.4 s of analysis time for an ngspice transient of the whole circuit over one such record (model bench at tt). The model is described in the datasheet (`doc/datasheet.rst`, section 7).
+
+The corner crossings of `make crossings`, run once on this circuit, are given in "Operating points", section 3. Every device keeps at least 67.2 mV above its knee there.
+
+The drawn core alone is judged by `signoff run signoff/ppf_rcpf.toml`, whose figures are given in the following table. It passes DRC with no error and matches its schematic in LVS. Its bench drives the four phases through 180 ohm and loads each output with 89 fF, the output stage's input capacitance at 10 MHz.
 
 | Row | Limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -82,10 +87,11 @@ The typical figures are compared below with the budgets of the architecture ("wa
 |---|---|
 | `cells/` | Leaf cells as xschem schematics: ppf_bias, ppf_buffer, ppf_rcpf, ppf_outstage |
 | `spice/` | Top level ppf_top, hand-written SPICE |
-| `benches/` | ngspice testbenches ac, noise, thd, startup and function, and their shared fixture, and rcpf for the drawn core alone |
-| `measure/` | Measurement code run after each bench (superposition, noise referral, THD, headroom, start-up, function) |
+| `benches/` | ngspice testbenches ac, noise, thd, startup and function, and their shared fixture, rcpf for the drawn core alone, and the decks of the model bench (model_*.sp) |
+| `model/` | Real-number SystemVerilog model (buffers, RCPF node equations, output stages), its testbench, and the runner for Verilator and Icarus |
+| `measure/` | Measurement code run after each bench (superposition, noise referral, THD, headroom, start-up, function), the model bench and its fit, and the nodal Monte Carlo of the RCPF |
 | `layout/` | Magic Tcl script that draws the RCPF core, and the EXTBlock step for its GDS |
 | `signoff/` | Sign-off configurations of the whole filter (polyphase.toml) and of the drawn core (ppf_rcpf.toml), the locked limits and the pending list |
-| `sweeps/` | Configurations run outside CI (the corner crossings) |
+| `sweeps/` | Configurations run outside CI (the corner crossings, the mismatch run of the RCPF alone) |
 | `tests/` | pytest cases, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review, design notes, operating points, and the layout picture with the script that makes it |
+| `doc/` | Datasheet with its generated tables and plots and the scripts that make them, design review, design notes, operating points, and the layout picture with its script |
