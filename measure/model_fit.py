@@ -11,6 +11,7 @@ from scipy import optimize
 
 import datafile
 from datafile import MeasureError
+import superposition
 from superposition import sequences
 
 PHASES     = 4
@@ -690,18 +691,4 @@ def eliminate(pairs, floating, ground):
 # ------------------------------------------------------------------
 
 def read_pair(folder, prefix, sweep=None):
-    transfers, grids = [], []
-    for port in (1, 2):
-        table = datafile.read_table(Path(folder) / f"{prefix}_port{port}.dat", min_rows=2)
-        frequency = datafile.increasing_scale(table, "frequency")
-        if frequency[0] <= 0:
-            raise MeasureError(f"{table.path}: frequency must be positive")
-        if sweep and (frequency[0] > sweep[0] * (1 + 1e-6) or frequency[-1] < sweep[1] * (1 - 1e-6)):
-            raise MeasureError(f"{table.path}: sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz "
-                               f"does not cover {sweep[0]:.4g} to {sweep[1]:.4g} Hz")
-        grids.append(frequency)
-        transfers.append((table.complex("out_i"), table.complex("out_q")))
-    if len(grids[0]) != len(grids[1]) or not np.allclose(grids[0], grids[1], rtol=1e-9, atol=0):
-        raise MeasureError(f"{prefix}_port1.dat and {prefix}_port2.dat do not share one frequency grid")
-    (t11, t21), (t12, t22) = transfers
-    return grids[0], t11, t21, t12, t22
+    return superposition.read_ac_pair(folder, sweep=sweep, prefix=prefix)

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -95,11 +96,11 @@ def imbalance_terms(factor):
 # Data
 # ------------------------------------------------------------------
 
-def read_ac_pair(folder, sweep=None):
+def read_ac_pair(folder, sweep=None, prefix="ac"):
     transfers = []
     grids = []
-    for name in ("ac_port1.dat", "ac_port2.dat"):
-        table = datafile.read_table(folder / name, min_rows=2)
+    for port in (1, 2):
+        table = datafile.read_table(Path(folder) / f"{prefix}_port{port}.dat", min_rows=2)
         frequency = datafile.increasing_scale(table, "frequency")
         if frequency[0] <= 0:
             raise MeasureError(f"{table.path}: frequency must be positive")
@@ -110,7 +111,7 @@ def read_ac_pair(folder, sweep=None):
         transfers.append((table.complex("out_i"), table.complex("out_q")))
 
     if len(grids[0]) != len(grids[1]) or not np.allclose(grids[0], grids[1], rtol=1e-6, atol=0):
-        raise MeasureError("ac_port1.dat and ac_port2.dat do not share one frequency grid")
+        raise MeasureError(f"{prefix}_port1.dat and {prefix}_port2.dat do not share one frequency grid")
     (t11, t21), (t12, t22) = transfers
     return grids[0], t11, t21, t12, t22
 
