@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-import datafile
 from datafile import MeasureError
 import superposition
 from superposition import sequences
