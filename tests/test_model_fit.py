@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import datafile
 import model_bench
 import model_fit
 from datafile import MeasureError
@@ -163,7 +164,7 @@ def test_model_response_matches_ngspice(tmp_path):
     done = subprocess.run(["ngspice", "-b", "full.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout
 
-    table = [model_fit.datafile.read_table(tmp_path / f"full_port{port}.dat", min_rows=1) for port in (1, 2)]
+    table = [datafile.read_table(tmp_path / f"full_port{port}.dat", min_rows=1) for port in (1, 2)]
     block = [table[0].complex("out_i")[0], table[0].complex("out_q")[0],
              table[1].complex("out_i")[0], table[1].complex("out_q")[0]]
     model = [value[0] for value in model_fit.model_response(network, [10e6])]
