@@ -40,7 +40,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - At typical, 10 MHz lies 1.6 % above the middle notch, so the model's figure is ill-conditioned against small RC errors.
      - serious
      - The model's RC products are fitted from the RCPF block's own notches to 0.1 %, with trapezoidal integration at 0.5 ns or less.
-     - The model bench at the five corners of the sign-off run: every image notch of the fitted core within 0.008 % of the extracted block's (own row model_fit), and the model within 0.05 dB of the transistors at tt (61.94 against 61.99 dB), a margin of 2.95 dB on the 3 dB row. pytest cases on a symmetric ideal core with the schematic's element values: a middle C of +1 % and -1 % gives the analytic -5.40 and +17.74 dB within 0.1 dB at a 0.1 ns step. These element values put the middle notch at 9.885 MHz, so 10 MHz lies 1.16 % above it rather than 1.6 %, and the review's -4.1 and +8.4 dB follow from the analytic product only with the poles at 5.97, 9.84 and 16.23 MHz (-4.17 and +8.48 dB, computed outside the tests). At 0.5 ns the trapezoidal rule moves the tone by 8.2e-5, 0.46 dB in the -1 % case, so that check runs at 0.1 ns ("Design notes", section 6.4).
+     - The model bench at the five corners of the sign-off run: every image notch of the fitted core within 0.008 % of the extracted block's (own row model_fit), and the model within 0.05 dB of the transistors at tt (61.94 against 61.99 dB), a margin of 2.95 dB on the 3 dB row. pytest cases on a symmetric ideal core with the schematic's element values: a middle C of +1 % and -1 % gives the analytic -5.40 and +17.74 dB within 0.1 dB at a 0.1 ns step. Those element values (260 ohm per square and 1.5 fF/um2, without rppd's heads) put the middle notch at 9.885 MHz, 1.16 % under 10 MHz. With the kit's equations the poles sit at 5.97, 9.84 and 16.23 MHz, and the analytic product then gives the review's figures (-4.17 and +8.48 dB, computed outside the tests). At 0.5 ns the trapezoidal rule moves the tone by 8.2e-5, 0.46 dB in the -1 % case, so that check runs at 0.1 ns ("Design notes", section 6.4).
    * - R6
      - A fault planted in the RCPF schematic stops reaching the benches once the core is drawn.
      - moderate
