@@ -88,7 +88,7 @@ TABLES = {
 }
 
 
-def write_parameters(path, network):
+def parameter_lines(network):
     lines = [f"{name} 0 0 {float(getattr(network, name)):.12e}" for name in SINGLE]
     for stage in range(1, STAGES + 1):
         for phase in range(PHASES):
@@ -105,7 +105,11 @@ def write_parameters(path, network):
     for name in ("rout", "gbuf", "fhp", "cin", "gout"):
         for index, value in enumerate(getattr(network, name)):
             lines.append(f"{name} {index} 0 {value:.12e}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def write_parameters(path, network):
+    Path(path).write_text("\n".join(parameter_lines(network)) + "\n")
 
 
 def read_parameters(path):
@@ -197,6 +201,12 @@ def matrices(network, ports):
         for phase in range(PHASES):
             conductance[phase, phase] += 1 / network.rout[phase]
             capacitance[node(STAGES, phase), node(STAGES, phase)] += network.cin[phase]
+
+    # A node that nothing touches (the substrate of an ideal network) is
+    # held at zero, as the SystemVerilog model holds it.
+    for index in range(NODES):
+        if conductance[index, index] == 0 and capacitance[index, index] == 0:
+            conductance[index, index] = 1.0
     return conductance, capacitance
 
 
