@@ -25,8 +25,8 @@ rin_in   cm      in_i_n  200
 rin_qp   cm      in_q_p  200
 rin_qn   cm      in_q_n  200
 
-xbuf_i   vdd 0 in_i_p in_i_n ph0  ph180 pbias vg_buf ppf_buffer
-xbuf_q   vdd 0 in_q_p in_q_n ph90 ph270 pbias vg_buf ppf_buffer
+xbuf_i   vdd 0 in_i_p in_i_n ph0  ph180 pbias vg_buf 0 ppf_buffer
+xbuf_q   vdd 0 in_q_p in_q_n ph90 ph270 pbias vg_buf 0 ppf_buffer
 xout_i   vdd 0 ph0  ph180 out_i_p out_i_n ntail vg_pair ppf_outstage
 xout_q   vdd 0 ph90 ph270 out_q_p out_q_n ntail vg_pair ppf_outstage
 

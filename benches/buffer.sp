@@ -3,13 +3,12 @@ wakiq-polyphase buffer testbench
 * buffer.sp: one input buffer alone at 400 mVppd and 10 MHz
 * ==================================================================
 
+.include $ROOT/build/xschem/ppf_bias.spice
 .include benches/buffer_fixture.inc
 
-* The tone starts from zero at 1 us. A current pulse after the supply
-* ramp starts the bias copy's core in place of the start-up circuit.
+* The tone starts from zero at 1 us, after the bias has started.
 vdd      vdd     0        dc {vdd} pwl(0 0 100n {vdd})
 vdrive   drive   0  dc 0 sin(0 0.2 10e6 1u 0 0)
-ikick    pg      ng       pwl(0 0 150n 0 160n 2u 300n 2u 310n 0)
 
 .options method=gear reltol=1e-4
 

@@ -3,6 +3,7 @@ wakiq-polyphase buffer loop-gain testbench
 * buffer_loop.sp: loop gain of each follower into the core's load
 * ==================================================================
 
+.include $ROOT/build/xschem/ppf_bias.spice
 .include benches/buffer_fixture.inc
 
 * measure/loop_bench.py opens each side's loop at the follower's drain
@@ -10,10 +11,6 @@ wakiq-polyphase buffer loop-gain testbench
 * to the cell, all at zero.
 vdd      vdd     0  dc {vdd}
 vdrive   drive   0  dc 0
-
-* The bias copy's core has no start-up, so the operating point starts
-* it from a guess away from its zero-current state.
-.nodeset v(ng)=0.45 v(pg)={vdd - 0.55}
 
 .options method=gear reltol=1e-4
 

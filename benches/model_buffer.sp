@@ -11,8 +11,8 @@ wakiq-polyphase model bench: input buffers
 .param rsource = 200
 
 xbias    vdd 0 pbias ntail vg_buf vg_pair 0 ppf_bias
-xbuf_i   vdd 0 in_i_p in_i_n ph0  ph180 pbias vg_buf ppf_buffer
-xbuf_q   vdd 0 in_q_p in_q_n ph90 ph270 pbias vg_buf ppf_buffer
+xbuf_i   vdd 0 in_i_p in_i_n ph0  ph180 pbias vg_buf 0 ppf_buffer
+xbuf_q   vdd 0 in_q_p in_q_n ph90 ph270 pbias vg_buf 0 ppf_buffer
 
 vdd      vdd     0   dc {vdd}
 vdrive_i drive_i 0   dc 0 ac 1

@@ -236,11 +236,17 @@ C {lab_pin.sym} 1580 3400 0 0 {name=l127 lab=ntc}
 C {lab_pin.sym} 1620 3430 0 0 {name=l128 lab=x7}
 C {lab_pin.sym} 1620 3400 0 0 {name=l129 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3700 0 0 {name=MF l=0.3u w=120u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1/4 of the buffer follower at its density: stiff vg_buf for fast settling} 40 3740 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 3730 0 0 {name=l130 lab=vg_buf}
+T {1/4 of the buffer follower at its density: stiff vg_buf for fast settling; drain on MW1, so pd can open its path} 40 3740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3730 0 0 {name=l130 lab=vgr}
 C {lab_pin.sym} -20 3700 0 0 {name=l131 lab=vg_buf}
 C {lab_pin.sym} 20 3670 0 0 {name=l132 lab=vs_rep}
 C {lab_pin.sym} 20 3700 0 0 {name=l133 lab=vs_rep}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3700 0 0 {name=MW1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {opens MF's path in power-down, so the divider holds vg_buf; inside MF's diode loop, so its drop does not reach vg_buf} 840 3740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 3670 0 0 {name=l300 lab=vgr}
+C {lab_pin.sym} 780 3700 0 0 {name=l301 lab=pdb}
+C {lab_pin.sym} 820 3730 0 0 {name=l302 lab=vg_buf}
+C {lab_pin.sym} 820 3700 0 0 {name=l303 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 3700 0 0 {name=MN8 l=4u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica follower current, 3.6 x core} 440 3740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 3670 0 0 {name=l134 lab=vg_buf}
@@ -419,21 +425,47 @@ C {lab_pin.sym} 1220 6330 0 0 {name=l244 lab=pbias}
 C {lab_pin.sym} 1180 6300 0 0 {name=l245 lab=pdb}
 C {lab_pin.sym} 1220 6270 0 0 {name=l246 lab=vdd}
 C {lab_pin.sym} 1220 6300 0 0 {name=l247 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 6300 0 0 {name=MD10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {vg_buf to vdd: followers and MF off with no switch in the replica's path} 1640 6340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 6330 0 0 {name=l248 lab=vg_buf}
-C {lab_pin.sym} 1580 6300 0 0 {name=l249 lab=pdb}
-C {lab_pin.sym} 1620 6270 0 0 {name=l250 lab=vdd}
-C {lab_pin.sym} 1620 6300 0 0 {name=l251 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 6600 0 0 {name=MD11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {vg_pair to vdd: pair gates held above their running level, so the tails saturate as soon as ntail returns} 40 6640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 6630 0 0 {name=l252 lab=vg_pair}
-C {lab_pin.sym} -20 6600 0 0 {name=l253 lab=pdb}
-C {lab_pin.sym} 20 6570 0 0 {name=l254 lab=vdd}
-C {lab_pin.sym} 20 6600 0 0 {name=l255 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 6600 0 0 {name=MD12 l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {opens MN10 and RR while vg_pair is held; 80/0.13 at full Vgs, 0.3 mV in series with RR} 440 6640 0 0 0.2 0.2 {}
+T {opens MN10 and RR in power-down; gate from pr, so it closes only once MP8 carries current and vg_pair does not dip; 80/0.13, 0.3 mV in series with RR} 440 6640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 6570 0 0 {name=l256 lab=xrr}
-C {lab_pin.sym} 380 6600 0 0 {name=l257 lab=pdb}
+C {lab_pin.sym} 380 6600 0 0 {name=l257 lab=pr}
 C {lab_pin.sym} 420 6630 0 0 {name=l258 lab=vss}
 C {lab_pin.sym} 420 6600 0 0 {name=l259 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 6300 0 0 {name=MW2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vg_pair to the hold in power-down: the pair gates sit at the RCPF's held level, so each coupling cap keeps about its running charge} 1640 6340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 6270 0 0 {name=l304 lab=vg_pair}
+C {lab_pin.sym} 1580 6300 0 0 {name=l305 lab=pd}
+C {lab_pin.sym} 1620 6330 0 0 {name=l306 lab=vg_buf}
+C {lab_pin.sym} 1620 6300 0 0 {name=l307 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6600 0 0 {name=MD13 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {p7 to vdd: MP8 does not leak into the held vg_pair} 40 6640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 6570 0 0 {name=l308 lab=vdd}
+C {lab_pin.sym} -20 6600 0 0 {name=l309 lab=pdb}
+C {lab_pin.sym} 20 6630 0 0 {name=l310 lab=p7}
+C {lab_pin.sym} 20 6600 0 0 {name=l311 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 6600 0 0 {name=MQ1 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {raises pr once MP7 and MP8 conduct; 1/24 of MP8, and it carries no current once pr is at vdd} 840 6640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 6570 0 0 {name=l312 lab=vdd}
+C {lab_pin.sym} 780 6600 0 0 {name=l313 lab=p7}
+C {lab_pin.sym} 820 6630 0 0 {name=l314 lab=pr}
+C {lab_pin.sym} 820 6600 0 0 {name=l315 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 6600 0 0 {name=MQ2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds pr low in power-down, off in use} 1240 6640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 6570 0 0 {name=l316 lab=pr}
+C {lab_pin.sym} 1180 6600 0 0 {name=l317 lab=pd}
+C {lab_pin.sym} 1220 6630 0 0 {name=l318 lab=vss}
+C {lab_pin.sym} 1220 6600 0 0 {name=l319 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1600 6600 0 0 {name=RD1 w=0.5u l=900u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {hold divider, upper leg: 0.42 vdd, within 0.10 V of the running vg_buf at every corner} 1640 6640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 6570 0 0 {name=l320 lab=vdd}
+C {lab_pin.sym} 1600 6630 0 0 {name=l321 lab=vg_buf}
+C {sg13g2_pr/rhigh.sym} 2000 6600 0 0 {name=RD2 w=0.5u l=660u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {lower leg: 5.1 Mohm in all at tt (3.0 to 7.3 over the corners), 0.24 uA; its 1.2 Mohm source moves vg_buf by under 1 mV in use} 2040 6640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 6570 0 0 {name=l322 lab=vg_buf}
+C {lab_pin.sym} 2000 6630 0 0 {name=l323 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 5600 0 0 {name=C926 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 5570 0 0 {name=l324 lab=vgr}
+C {lab_pin.sym} 400 5630 0 0 {name=l325 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 5600 0 0 {name=C927 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 600 5570 0 0 {name=l326 lab=pr}
+C {lab_pin.sym} 600 5630 0 0 {name=l327 lab=vss}

@@ -74,8 +74,10 @@ def wrap(context, body, name, parameters=()):
     deck += [f".param {key} = {value:.12e}" for key, value in parameters]
     for line in lines[1:]:
         match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and (ROOT / match.group(1)).is_file():
-            line = f".include {ROOT / match.group(1)}"
+        if match:
+            path = ROOT / match.group(1).replace("$ROOT/", "")
+            if path.is_file():
+                line = f".include {path}"
         deck.append(line)
     (context.folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
 

@@ -8,8 +8,8 @@
 xbias   vdd vss pbias ntail vg_buf vg_pair pd ppf_bias
 
 * input buffers, phases ph0 ph90 ph180 ph270
-xbuf_i  vdd vss in_i_p in_i_n ph0  ph180 pbias vg_buf ppf_buffer
-xbuf_q  vdd vss in_q_p in_q_n ph90 ph270 pbias vg_buf ppf_buffer
+xbuf_i  vdd vss in_i_p in_i_n ph0  ph180 pbias vg_buf pd ppf_buffer
+xbuf_q  vdd vss in_q_p in_q_n ph90 ph270 pbias vg_buf pd ppf_buffer
 
 * polyphase filter
 xrcpf   ph0 ph90 ph180 ph270 o0 o90 o180 o270 vss ppf_rcpf
