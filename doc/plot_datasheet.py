@@ -211,7 +211,7 @@ def plot_wake(run, label, out):
     for corner in CORNERS:
         folder = folder_of(run, "powerdown", corner)
         op_table = settling.operating_point(folder, "powerdown_op.dat")
-        table = datafile.read_table(folder / "powerdown_run.dat", min_rows=3)
+        table = datafile.read_table(folder / "powerdown_port1.dat", min_rows=3)
         time = datafile.increasing_scale(table, "time")
         _, moment = powerdown.release(time, table.real("vdd"), table.real("pd"), table.path)
         figures = datasheet_tables.read_figures(folder / "post.log", {"wake_us"})

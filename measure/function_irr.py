@@ -19,11 +19,8 @@ PASSBAND  = 0.0
 WINDOW    = 6.0
 
 
-def port_transfers(path, frequency):
-    table = datafile.read_table(path, min_rows=2)
-    time = datafile.increasing_scale(table, "time")
-    window = harmonics.last_periods(time, frequency, PERIODS, HIGHEST, table.path)
-
+# Transfers from src to out_i and out_q over one window of a record
+def window_transfers(table, time, window, frequency):
     tones = {}
     for name in ("src", "out_i", "out_q"):
         values = table.real(name)[window]
@@ -31,6 +28,34 @@ def port_transfers(path, frequency):
     if not abs(tones["src"]) > 0:
         raise MeasureError(f"{table.path}: src has no tone at {frequency:.4g} Hz")
     return tones["out_i"] / tones["src"], tones["out_q"] / tones["src"]
+
+
+def port_transfers(path, frequency):
+    table = datafile.read_table(path, min_rows=2)
+    time = datafile.increasing_scale(table, "time")
+    window = harmonics.last_periods(time, frequency, PERIODS, HIGHEST, table.path)
+    return window_transfers(table, time, window, frequency)
+
+
+# Wanted gain and rejection of each output, port 1 out_i
+def sequence_figures(t11, t21, t12, t22):
+    wanted, image = sequences(t11, t21, t12, t22)
+    gains = [float(gain_db(tone)) for tone in wanted]
+    rejections = [float(rejection_db(wanted[port], image[port])) for port in (0, 1)]
+    return wanted, gains, rejections
+
+
+# Outputs whose wanted tone lies outside the window around their
+# passband, one message each
+def dead_outputs(gains, passbands, window):
+    faults = []
+    for port, (gain, passband) in enumerate(zip(gains, passbands)):
+        offset = gain - passband
+        if not abs(offset) <= window:
+            side = "below" if offset < 0 else "above"
+            faults.append(f"port {port + 1} wanted tone is {gain:.1f} dB, {abs(offset):.1f} dB {side} "
+                          f"the {passband:g} dB passband")
+    return faults
 
 
 def measure(argv):
@@ -45,9 +70,7 @@ def measure(argv):
 
     t11, t21 = port_transfers(folder / "function_port1.dat", options.freq)
     t12, t22 = port_transfers(folder / "function_port2.dat", options.freq)
-    wanted, image = sequences(t11, t21, t12, t22)
-    gains = [float(gain_db(tone)) for tone in wanted]
-    rejections = [float(rejection_db(wanted[port], image[port])) for port in (0, 1)]
+    wanted, gains, rejections = sequence_figures(t11, t21, t12, t22)
     phase = float(wrapped_deg(wanted[1] / wanted[0]))
 
     datafile.print_figures([
@@ -59,13 +82,7 @@ def measure(argv):
 
     # No rejection figure without the wanted tone, so a dead or
     # unbiased circuit cannot pass on a ratio of two small residues.
-    faults = []
-    for port, gain in enumerate(gains):
-        offset = gain - options.passband_db
-        if not abs(offset) <= WINDOW:
-            side = "below" if offset < 0 else "above"
-            faults.append(f"port {port + 1} wanted tone is {gain:.1f} dB, {abs(offset):.1f} dB {side} "
-                          f"the {options.passband_db:g} dB passband")
+    faults = dead_outputs(gains, (options.passband_db, options.passband_db), WINDOW)
     if faults:
         raise MeasureError("; ".join(faults) + f" (window {WINDOW:g} dB), irr_db not given")
 

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
 HEADER  = " frequency       out_i           out_i           out_q           out_q\n"
 ROW     = " 1.00000000e+06  7.16956800e-01 -4.50477243e-01  1.00000000e+00  0.00000000e+00\n"
-SCRIPTS = ("superposition", "noise_referral", "thd", "function_irr", "settling")
+SCRIPTS = ("superposition", "noise_referral", "thd", "function_irr", "settling", "powerdown")
 
 
 def write(tmp_path, text):
