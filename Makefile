@@ -88,10 +88,19 @@ lock-copy:
 # Main job: the whole filter at typical
 # ------------------------------------------------------------------
 
+# Each bench's run folder is removed first, so no earlier figure can
+# reach the table. A bench that leaves no run reads not run there, and
+# still fails the target.
 results: setup netlist layout
-	@status=0; for bench in $(BENCHES); do \
+	@status=0; runs=; for bench in $(BENCHES); do \
+	    run=build/signoff/polyphase.sim.$$bench/spec; \
+	    rm -rf $$run; \
 	    signoff sim signoff/polyphase.toml $$bench --corner tt || status=1; \
-	done; exit $$status
+	    if [ -f $$run/values.csv ]; then runs="$$runs $$run"; fi; \
+	done; \
+	echo "== results at tt"; \
+	$(PYTHON) doc/results_table.py $$runs || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------
 # Tests: measurement code, then sign-off of every configuration
@@ -125,7 +134,7 @@ RCPF_MC_RUN   ?= build/signoff/rcpf_mismatch.sim.rcpf/spec
 UNITS_RUN     ?= build/units
 KIT_SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
-.PHONY: datasheet rcpf-mismatch unit-mismatch
+.PHONY: datasheet readme-table rcpf-mismatch unit-mismatch
 
 # The sign-off run must exist, and signoff is never started from here.
 # The core run, the RCPF mismatch sweep and the unit check are optional
@@ -138,6 +147,11 @@ datasheet: setup
 	    $(if $(wildcard $(UNITS_RUN)/units_r1.dat),--units $(UNITS_RUN))
 	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_RUN) \
 	    $(if $(wildcard $(RCPF_MC_RUN)/values.csv),--rcpf-mismatch-run $(RCPF_MC_RUN))
+
+# The README's first results table, between its markers
+readme-table: setup
+	@test -f $(SIGNOFF_RUN)/values.csv || { echo "error: no sign-off run in $(SIGNOFF_RUN)"; exit 1; }
+	$(PYTHON) doc/results_table.py --readme README.md $(SIGNOFF_RUN)
 
 # Outside CI: 300 mismatch samples of the RCPF schematic alone at tt
 rcpf-mismatch: setup netlist

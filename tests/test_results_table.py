@@ -270,3 +270,8 @@ def test_readme_without_markers_fails(tmp_path, capsys):
     assert code == 1
     assert readme.read_text() == "## 2. Results\n\n| old |\n"
 
+
+def test_project_readme_holds_the_markers():
+    text = (ROOT / "README.md").read_text()
+    assert text.count(results_table.START) == 1
+    assert text.count(results_table.END) == 1

@@ -20,15 +20,16 @@ Two commands do all the set-up on a fresh machine of this kind and run the work.
 
 | Command | What it does |
 |---|---|
-| `make results` | Main job. Sets up the Python environment, netlists the leaf cells, draws the RCPF core and runs every testbench on the whole filter at the typical corner, with the core extracted, printing each figure against its limit. |
+| `make results` | Main job. Sets up the Python environment, netlists the leaf cells, draws the RCPF core and runs every testbench on the whole filter at the typical corner, with the core extracted, printing each figure against its limit, and ends with a table of every row at tt (`doc/results_table.py`). |
 | `make test` | Tests. The same set-up, then the measurement code's pytest cases, then `signoff run` on every configuration in `signoff/`, then the pending list `signoff/pending`. CI runs this through `.ci/run`. |
 
-The project needs ngspice 45, xschem, Magic 8.3, GNU make, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this workplace. The model needs Verilator 5 and Icarus Verilog 13, which the machine image carries. The set-up makes a virtual environment in `build/venv` (installing Debian's python3-venv where it is missing) and installs numpy, scipy, matplotlib, pytest and the klayout module into it. Every Python step runs from there. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the IP is not signed off yet. The datasheet is `doc/datasheet.rst`. `make datasheet` regenerates its tables and plots from the last sign-off run in `build/signoff/polyphase/spec`, and never starts signoff itself. `make rcpf-mismatch` (300 mismatch samples of the RCPF schematic alone) and `make unit-mismatch` (200 seeded units of each stage's rppd and cap_cmim) make the datasheet's mismatch comparisons outside CI. `make crossings` runs the corner crossings outside CI, and `make layout-plot` redraws the layout picture `doc/ppf_rcpf_layout.png` from the built GDS.
+The project needs ngspice 45, xschem, Magic 8.3, GNU make, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this workplace. The model needs Verilator 5 and Icarus Verilog 13, which the machine image carries. The set-up makes a virtual environment in `build/venv` (installing Debian's python3-venv where it is missing) and installs numpy, scipy, matplotlib, pytest and the klayout module into it. Every Python step runs from there. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the IP is not signed off yet. The datasheet is `doc/datasheet.rst`. `make datasheet` regenerates its tables and plots from the last sign-off run in `build/signoff/polyphase/spec`, and never starts signoff itself. `make readme-table` writes the first results table of section 2 from the same run in the same way. `make rcpf-mismatch` (300 mismatch samples of the RCPF schematic alone) and `make unit-mismatch` (200 seeded units of each stage's rppd and cap_cmim) make the datasheet's mismatch comparisons outside CI. `make crossings` runs the corner crossings outside CI, and `make layout-plot` redraws the layout picture `doc/ppf_rcpf_layout.png` from the built GDS.
 
 ## 2. Results
 
-All figures below come from one run of `signoff run signoff/polyphase.toml` (as `make test` runs it) on the circuit of this release. In that run the RCPF core is its drawn layout, extracted with capacitance by signoff, and the bias, buffers and output stages are their schematic netlists with the kit's wire loads. signoff labels such a mixed run "on the schematic". The corners are tt (1.2 V, 27 C), slow_cold (ss, worst-case R and C, 1.08 V, -40 C), slow_hot (the same at 125 C), fast_cold (ff, best-case R and C, 1.32 V, -40 C) and fast_hot (ff, best-case R and C, 1.08 V, 125 C). Every bench but powerdown holds pd at vss.
+All figures below come from one run of `signoff run signoff/polyphase.toml` (as `make test` runs it) on the circuit of this release. In that run the RCPF core is its drawn layout, extracted with capacitance by signoff, and the bias, buffers and output stages are their schematic netlists with the kit's wire loads. signoff labels such a mixed run "on the schematic". The corners are tt (1.2 V, 27 C), slow_cold (ss, worst-case R and C, 1.08 V, -40 C), slow_hot (the same at 125 C), fast_cold (ff, best-case R and C, 1.32 V, -40 C) and fast_hot (ff, best-case R and C, 1.08 V, 125 C). Every bench but powerdown holds pd at vss. `make readme-table` writes the following table from that run with `doc/results_table.py`.
 
+<!-- results table: make readme-table writes it from the sign-off run -->
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | Image rejection, 7 to 14 MHz | at least 32 dB | 44.89 | 44.91 | 44.94 | 44.85 | 44.92 | ac |
@@ -51,6 +52,7 @@ All figures below come from one run of `signoff run signoff/polyphase.toml` (as 
 | Vbe/R kick current against the loop's (own row) | at most 1 % | 0.0015 | 0.00001 | 0.018 | 0.0002 | 0.088 | startup |
 | Supply current with pd high (own row, judged at tt) | at most 1 uA | 0.53 | 0.05 | 6.5 | 0.10 | 42.4 | powerdown |
 | Wake-up after pd falls (own row) | at most 2 us | 0.69 | 0.82 | 0.74 | 0.47 | 0.41 | powerdown |
+<!-- end of results table -->
 
 Rows marked own are the project's checks of its own design rules, beside the specification's rows. The stretch rows read 44.89 dB over the band at typical (at least 40 dB) and 44.94 dB at slow_hot (at least 35 dB), both on the extracted core. The noise bench also prints the coherent referral to the passband gain, 13.6 nV/rtHz at typical, and each block's share at 10 MHz: output stage 17.4, RCPF 19.9 and each buffer 4.5 nV/rtHz ("Operating points", section 4, gives them by device). In power-down the supply current is the devices' leakage, so it rises to 6.5 uA at slow_hot and 42.4 uA at fast_hot. Those corners are printed and not judged.
 
