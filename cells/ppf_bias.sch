@@ -389,8 +389,8 @@ C {lab_pin.sym} 820 5970 0 0 {name=l220 lab=ng}
 C {lab_pin.sym} 780 6000 0 0 {name=l221 lab=pd}
 C {lab_pin.sym} 820 6030 0 0 {name=l222 lab=vss}
 C {lab_pin.sym} 820 6000 0 0 {name=l223 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 6000 0 0 {name=MD4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pg to vdd: core PMOS mirrors off} 1240 6040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 6000 0 0 {name=MD4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pg to vdd: core PMOS mirrors off; 8/0.5 holds pg within 3 mV of vdd against the core's leakage at fast_hot} 1240 6040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 6030 0 0 {name=l224 lab=pg}
 C {lab_pin.sym} 1180 6000 0 0 {name=l225 lab=pdb}
 C {lab_pin.sym} 1220 5970 0 0 {name=l226 lab=vdd}
@@ -469,3 +469,9 @@ C {lab_pin.sym} 400 5630 0 0 {name=l325 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 5600 0 0 {name=C927 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 600 5570 0 0 {name=l326 lab=pr}
 C {lab_pin.sym} 600 5630 0 0 {name=l327 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 6300 0 0 {name=MD14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rb to vss: MN2's leakage at 125 C (2 uA at fast_hot) would lift rb 11 mV through RB; 4/0.13 holds it under 1 mV} 2040 6340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 6270 0 0 {name=l340 lab=rb}
+C {lab_pin.sym} 1980 6300 0 0 {name=l341 lab=pd}
+C {lab_pin.sym} 2020 6330 0 0 {name=l342 lab=vss}
+C {lab_pin.sym} 2020 6300 0 0 {name=l343 lab=vss}
