@@ -363,3 +363,36 @@ The kit's rppd mismatch library draws the number of standard deviations of each 
 ------------------------------------
 
 ``ac lin 2 1e6 1.01e6`` wrote a single data row in ngspice 45, so the reader of the unit deck takes one row.
+
+8. Power-down hold
+==================
+
+8.1 RCPF at its leakage level
+-----------------------------
+
+The first hold put only the followers' gates on the divider, left vg_pair clamped at vdd and let the RCPF float. With every source off the RCPF settled where the current sources' off current met the leakage of the followers' wells, 0.26 V at tt and 0.52 V at slow_cold. After pd fell it rose to its running level through the output stages' 8 pF gate couplings, whose gates started at vdd, so the pair gates were lifted far above vdd - V_cs and the tails had no room. In the 8 periods that end 2 us after the edge the gain read -2.41 dB at tt and -7.75 dB at slow_cold, against 1.05 and 1.53 dB from AC (scratch copy of the powerdown deck with a tone on each port). MYp and MYn now tie each buffer's outputs to the held vg_buf, and MW2 ties vg_pair to it, so the RCPF, the pair gates and the followers' gates share one level and each gate coupling holds about zero charge. With that alone the window read 0.77 dB at tt and -2.31 dB at slow_cold.
+
+8.2 Current source's gate slewed by ME
+--------------------------------------
+
+With the followers working, slow_cold still missed by 3.8 dB because MC stayed off. pg and gc were released from vdd and pulled down by ME's 2.4 uA (slow_cold) through RX into CX and MC's gate, about 7 pF by estimate, which took over a microsecond, and nbias first had to rise through MR's few microamps into the sinks' gates. ME and MG are now four times as wide (their ratio kept, so MC's current is the same) and MR and MB twice, and the window reads 1.34 dB against 1.52 dB at slow_cold (same scratch deck). The supply current rose by 60 uA at tt.
+
+8.3 gc held off by the follower's drain
+---------------------------------------
+
+pg is within 10 mV of running 0.6 us after pd falls at slow_cold, but gc stays 14 to 16.5 mV above its running level 1.2 us after the edge at every corner but fast_hot, and is within 10 mV only 1.5 to 2.7 us after it (2.71 us at slow_cold, scratch deck). The cause is the follower's drain d, which MZ holds at vss in power-down and which must rise to the shunt's Vgs, 0.34 to 0.38 V. Until the shunt conducts, only MH's running share of the current (21 uA at slow_cold, 58 uA at tt) charges d, and CX carries d's slope to gc through RX, where MC's gm multiplies it, so gc sits about that share over MC's gm (about 15 mV) above pg while d rises at about 0.1 V/us. A wider ME or MG does not shorten this, and holding d near its running level would turn MH on in power-down. The signal does not wait for it: the followers work as plain source followers while d rises, and the gain in the 8 periods that end 2 us after the edge is within 0.16 dB of the running gain at every corner (powerdown bench).
+
+8.4 vg_pair pulled down at the edge
+-----------------------------------
+
+With MD12 on pdb the replica's path closed at the edge while MP8 was still off, and MN10 discharged vg_pair from its held 0.46 V to 0.32 V at slow_cold. The tails, which start with the core, then pulled the pair's sources to 4 mV through pair gates that followed vg_pair. MD12 now takes its gate from pr, which MQ1, a copy of MP8 on p7, raises only once MP7 and MP8 conduct, and vg_pair falls to 0.39 V at worst. The tails' drains still fall to 12 mV at slow_cold for a few hundred nanoseconds, until the buffers have lifted the RCPF and the pair gates with it (tail_vds_min_v, powerdown bench). vg_pair overshoots to 1.06 V for about 0.1 us as MP8 turns on before MD12 is fully closed, which by estimate moves the gates by a few tens of millivolts through RG.
+
+8.5 Leakage at 125 C against the start check
+--------------------------------------------
+
+At fast_hot the powered-down state had the core's resistor node at 10.9 mV and pg 17.9 mV under vdd, so the powerdown bench refused to start from it. MN2's leakage, about 2 uA at 125 C, flowed through RB and through the 1/0.5 um clamp on pg. MD14 (4/0.13 um, gate on pd) now shorts RB in power-down, and MD4 is 8/0.5 um, so rb reads 0.52 mV and pg 2.9 mV under vdd at fast_hot (powerdown bench). In operation MD14 carries 11 nA at fast_hot beside the core's 21 uA.
+
+8.6 Hold pulled down by leakage at 125 C
+----------------------------------------
+
+The divider's Thevenin resistance is 1.2 Mohm at tt, and in power-down it carries the leakage of the followers' wells and the off devices on vg_buf. At tt the hold sits 63 mV under the running vg_buf and at slow_cold 91 mV over it, but at 125 C it is 115 mV (slow_hot) and 359 mV (fast_hot) under, against the 0.10 V it was planned for (scratch deck, operating point with pd high). A stiffer divider would break the power-down current row at tt. The hot corners' coupling time constants are short enough that the gain 2 us after the edge is still within 0.012 dB (slow_hot) and 0.038 dB (fast_hot) of running (powerdown bench).

@@ -181,3 +181,63 @@ The filter was reviewed again once the specification had been built and signed o
      - moderate
      - See E1 and E2. The output stage carries twice its current with half its Rs and RL, gm Rs/2 kept near 2.9 at fast_hot as before, and its gate bias resistor's noise falls with the larger coupling. The buffer's gain into the core is now -0.36 to -0.51 dB.
      - noise bench at tt: 27.2 nV/rtHz, by contributor in "Operating points", section 4 (before and after). The gain spread is 2.1 dB over the corners and the band, still outside the 1.5 dB budget, and is centred by the own rows of E1.
+
+5. Review of the margin redesign and power-down
+===============================================
+
+The margin redesign and the power-down mode were reviewed once they had landed, on the new netlists and on copies of the sign-off decks rerun with more nodes saved: power-up and wake-up at the five corners, the function bench with pd falling at 12 us, an operating point with the buffer's sink and pull-down currents, and 200 mismatch samples at tt with the core extracted. No requirement was eased. The findings, the fixes and the test or run that covers each one are listed in the following table. The runs named are ``signoff run signoff/polyphase.toml`` on this circuit (core extracted, other blocks on their schematics) unless another is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The wake row timed the bias core and the outputs' common mode, neither of which sees the signal. The followers' gates were held at vdd in power-down and took 0.37 to 1.9 us to come down through their 95 kohm bias resistors, and in the 8 periods from 1.2 to 2.0 us after pd fell the gain at slow_cold was -5.86 dB against 1.52 dB from AC, with 34.8 dB of image rejection, while the wake row read 0.82 us.
+     - serious
+     - The followers' gates, the RCPF and the output pairs' gates are held at one static level in power-down (F6 to F8), and the powerdown bench carries a 10 MHz tone on each port and judges the filter after the edge ("Design notes", notes 8.1 to 8.4).
+     - Own rows wake_irr (45.2 to 61.8 dB against 32 dB) and wake_gain (0.012 to 0.157 dB from the running gain against 0.5 dB) at the five corners, in the 8 periods that end 2 us after pd falls. The 8 periods that end 1 us after the edge are printed without a row: there the gain is still 0.65 to 11.3 dB low and the rejection 30.9 to 39.8 dB. The wake row stays (0.41 to 0.79 us).
+   * - F2
+     - The buffer's pull-down MZ had its gate on vg_buf, so it conducted in use, 0.21 uA at slow_cold to 10.8 uA at fast_cold, beside the sink's 114 to 303 uA, with no designed value.
+     - moderate
+     - The buffer takes pd, and MZ's gate is on it.
+     - "Operating points", section 5: MZ carries 0.16 pA to 10.7 nA in use over the corners (scratch operating point). The buffer's own rows and the whole filter's rows at every corner.
+   * - F3
+     - The worst of 200 mismatch samples at 10 MHz fell from 55.24 to 52.78 dB with the new buffer and output stage, and nothing said which devices set it.
+     - moderate
+     - A mismatch split: the same seeded samples with mismatch on one block at a time, set by the kit's per-instance mm_ok in a copy of the netlist.
+     - ``make mismatch-split`` outside CI, its table in "Operating points", section 6.
+   * - F4
+     - benches/buffer_fixture.inc carried its own copy of the bias core, so a change to the bias cell did not reach the buffer's benches.
+     - moderate
+     - The buffer benches instantiate ppf_bias from its schematic netlist, with pd at vss, and the model bench's deck wrapper resolves the include.
+     - The buffer configuration's rows, run with this bias cell, whose power-down devices changed in this step.
+   * - F5
+     - run.log, the log of an ngspice run that found no deck, was committed at the root.
+     - minor
+     - Removed. Logs stay under build/.
+     - git ls-files.
+   * - F6
+     - A held copy of vg_buf cannot come near its running level within the power-down current, and a switch across the bias resistors would have to slew their charge after the edge.
+     - serious
+     - vg_buf carries a static rhigh divider at 0.423 of vdd (5.1 Mohm at tt, 0.24 uA), and MW1 opens the replica follower's path in power-down, so the divider holds vg_buf and the followers' gates. The hold lies within 0.10 V of the running vg_buf at tt, slow_cold and fast_cold, and leakage at 125 C pulls it 115 and 359 mV under at slow_hot and fast_hot ("Design notes", note 8.6).
+     - wake_irr and wake_gain at the five corners, and pd_current (0.62 uA at tt against 1 uA).
+   * - F7
+     - With the followers' gates held low the followers conduct into their held drains, so the class-AB current source MC would carry current in power-down through its unclamped gate network.
+     - serious
+     - MKp and MKn hold pg at vdd and MKb holds nbias at vss. ME and MG are four times as wide and MR and MB twice, MC's current unchanged, so pg is within 10 mV of running 0.6 us after the edge at slow_cold. MC's gate itself is within 10 mV only 2.7 us after the edge there, because the follower's drain rises from vss through the Miller-multiplied CX ("Design notes", notes 8.2 and 8.3).
+     - pd_current at tt, and wake_gain at slow_cold (0.157 dB).
+   * - F8
+     - With the followers held near their gate level the RCPF falls under its running level in power-down, and its rise after the edge reaches the pair gates through 8 pF. The old vg_pair also dipped 0.33 to 0.43 V under running for 0.4 to 0.8 us after the edge, because MD12 closed before MP8 carried current.
+     - serious
+     - MW2 ties vg_pair and MYp and MYn tie each buffer's outputs to the held vg_buf, so each gate coupling holds about zero charge, against its running charge of 0.126 V at tt and -0.035 V at slow_cold. MD12 takes its gate from pr, which MQ1 raises only once MP7 and MP8 conduct ("Design notes", notes 8.1 and 8.4).
+     - Own row pair_gate at the five corners: the pair gates never rise above vdd across either edge (margin 100.4 mV or more against 0). The bench prints the gates' peak (0.71 to 0.99 V) and the tails' lowest Vds after the edge (12 mV at slow_cold for a few hundred nanoseconds, before the buffers lift the RCPF, and 46 to 201 mV elsewhere).
+   * - F9
+     - A start from the operating point with pd high is not shown to be the powered-down state by the supply current alone, and ngspice solves a pd source written dc 0 with a PWL with pd low.
+     - moderate
+     - The bench sets pd's DC value to vdd and accepts the start only when pd is at vdd, rb is under 1 mV, ng under 10 mV, pg within 10 mV of vdd and the supply current under 1 % of running. At fast_hot the core's leakage first failed the check, and MD14 and a wider MD4 now hold rb and pg ("Design notes", note 8.5). pd_current reads the settled state and the 12 us power-up's figure is printed beside it.
+     - The bench's start check at every corner, and the pytest cases in tests/test_powerdown.py that fail a start with pd low and one with the core running.

@@ -470,3 +470,50 @@ The drawn core splits every resistor into two series halves, and the extraction 
      - 27.2
 
 The output stage fell from 29.0 to 17.4 nV/rtHz. Each tail now carries 400 uA in place of 200 uA, Rs and RL are about half their former values, the pair is four times as wide, and the gate coupling of 8 pF in place of 2 pF with 125 kohm in place of 250 kohm of gate-bias rhigh lowers that resistor's share. The core's share referred to the port fell by 0.75 dB, close to the rise of the buffers' gain into the core, which read -1.11 to -1.42 dB over 7 to 14 MHz before and -0.39 to -0.41 dB after (ac bench at tt on both circuits, the earlier one in the same way as its noise run). The core is now the largest block, and its third stage alone gives 17.7 nV/rtHz. In the buffer the current sources' share fell from 2.2 to 0.25 nV/rtHz each, and the sinks, which the earlier buffer did not have, give 1.6 nV/rtHz each.
+
+5. Power-down
+=============
+
+In power-down the divider RD1 and RD2 holds vg_buf, and through MW2 and the buffers' MY switches it also holds vg_pair and the RCPF's inputs, so the followers' gates, the RCPF and the output pairs' gates share one level. The following table sets that level against the running vg_buf and gives the current of each buffer's drain clamp MZ in use. The figures come from operating points of two scratch decks on the shared fixture and this circuit, with pd high for the hold and pd low for the rest (core extracted for the hold, every block on its schematic for MZ), not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold with pd high
+     - Running vg_buf
+     - Running RCPF input level
+     - Running vg_pair
+     - MZ in use, each
+   * - tt
+     - 0.455 V
+     - 0.518 V
+     - 0.908 V
+     - 0.782 V
+     - 78 pA
+   * - slow_cold
+     - 0.457 V
+     - 0.366 V
+     - 0.824 V
+     - 0.859 V
+     - 0.16 pA
+   * - slow_hot
+     - 0.273 V
+     - 0.388 V
+     - 0.760 V
+     - 0.750 V
+     - 0.93 nA
+   * - fast_cold
+     - 0.557 V
+     - 0.651 V
+     - 1.031 V
+     - 0.805 V
+     - 11 pA
+   * - fast_hot
+     - 0.083 V
+     - 0.443 V
+     - 0.734 V
+     - 0.679 V
+     - 10.7 nA
+
+MZ now takes its gate from pd and carries only leakage in use, against the sink's 114 to 303 uA. The hold lies within 0.10 V of the running vg_buf at tt, slow_cold and fast_cold. At 125 C the leakage of the followers' wells through the divider's 1.2 Mohm pulls it 115 mV (slow_hot) and 359 mV (fast_hot) under ("Design notes", note 8.6). Each output stage's gate coupling holds about zero charge in power-down, against the RCPF level less vg_pair in use, which is 0.126 V at tt and -0.035 V at slow_cold.
