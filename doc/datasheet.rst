@@ -9,7 +9,7 @@ wakiq-polyphase datasheet
 1. Description
 ==============
 
-wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on IHP SG13G2. The I and Q mixer outputs enter two differential input ports. Each port is AC coupled on chip and buffered by a class-AB super source follower (ppf_buffer). On each side a PMOS follower drives the core while a sink holds the follower's current, and the follower's drain drives a shunt NMOS and, through a capacitor, the gate of the current source, so the shunt and the current source share the load current. The buffer's output resistance is 19.5 ohm at 10 MHz at typical (model bench, section 8). The buffers drive a passive three-stage RC polyphase filter (ppf_rcpf) in rppd and cap_cmim, whose pole frequencies are 5.97, 9.84 and 16.23 MHz at typical. Each of its two differential outputs is amplified by a degenerated NMOS pair with rppd loads (ppf_outstage), 400 uA in each tail, whose gates are coupled through 8 pF and biased from vg_pair through 125 kohm of rhigh. A constant-gm bias (ppf_bias) with a start-up for its core and one for its Vbe/R loop feeds the buffers, the output-stage tails and the gate bias of the followers and of the output pairs, and its input pd powers the whole IP down. The filter serves the 7 to 14 MHz band from one 1.2 V rail. Nothing is clocked, and the IP contains no logic.
+wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on IHP SG13G2. The I and Q mixer outputs enter two differential input ports. Each port is AC coupled on chip and buffered by a class-AB super source follower (ppf_buffer). On each side a PMOS follower drives the core while a sink holds the follower's current, and the follower's drain drives a shunt NMOS and, through a capacitor, the gate of the current source, so the shunt and the current source share the load current. The buffer's output resistance is 19.5 ohm at 10 MHz at typical (model bench, section 8). The buffers drive a passive three-stage RC polyphase filter (ppf_rcpf) in rppd and cap_cmim, whose pole frequencies are 5.97, 9.84 and 16.23 MHz at typical. Each of its two differential outputs is amplified by a degenerated NMOS pair with rppd loads (ppf_outstage), 400 uA in each tail, whose gates are coupled through 8 pF and biased from vg_pair through 125 kohm of rhigh. A constant-gm bias (ppf_bias) with a start-up for its core and one for its Vbe/R loop feeds the buffers, the output-stage tails and the gate bias of the followers and of the output pairs. The input pd, which enters the bias and both buffers, powers the whole IP down. The filter serves the 7 to 14 MHz band from one 1.2 V rail. Nothing is clocked, and the IP contains no logic.
 
 .. code-block:: text
 
@@ -165,44 +165,117 @@ The difference of the buffer's outputs reads -73.6 to -80.7 dBc in the same runs
 5. Power-down
 =============
 
-The IP powers down while pd is at vdd and runs while pd is at 0 V. In ppf_bias, pd and its inverted copy drive clamps of 1/0.5 um that hold each bias node at the level where the devices it drives carry no current, so no clamp carries current once the node is held. The clamps and what they hold are listed in the following table.
+5.1 Clamps and holds
+--------------------
+
+The IP powers down while pd is at vdd and runs while pd is at 0 V. pd drives only gates. It enters ppf_bias and both ppf_buffer instances, and each of these cells makes its own complement pdb with an inverter of 1/0.5 and 2/0.5 um. In power-down two kinds of switch act. A clamp holds a bias node at the level where the devices it drives carry no current, so it carries no current itself once the node is held. A hold keeps a node of the signal path near its running level, so that the wake-up does not wait for the input and output coupling to recharge through their bias resistors ("wakiq-polyphase architecture", section 12.3). Every switch takes its gate from pd or pdb, never from a bias node, so it is off in use.
+
+The clamps and holds of ppf_bias are listed in the following table. Sizes are W/L in um.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 18 26 56
 
-   * - Node held
+   * - Node
+     - Held at, by
      - Effect
-   * - ng at vss, pg at vdd
-     - The constant-gm core carries no current.
-   * - start at vss, MS1's branch open
-     - The core's start-up is disabled. The series PMOS MS7 opens the branch of the start sense MS1, which the clamps on ng and pg turn fully on, and MS8 holds start at vss.
-   * - pf at vdd, gn and sv at vss
+   * - ng, rb
+     - vss, MD3 (1/0.5) and MD14 (4/0.13)
+     - With pg at vdd, the constant-gm core carries no current. MD14 holds rb against the leakage of MN2 at 125 C.
+   * - pg
+     - vdd, MD4 (8/0.5)
+     - The core's PMOS mirrors are off, and pg stays at vdd against the core's leakage at the hot corners.
+   * - start, MS1's branch
+     - vss by MS8, branch opened by MS7
+     - The core's start-up is disabled. The clamps on ng and pg would turn the start sense MS1 fully on, so the series PMOS MS7 opens its branch and MS8 holds start at vss.
+   * - pf, gn, sv
+     - vdd, vss, vss, MD5 to MD7 (1/0.5)
      - The Vbe/R loop's feeds, mirrors and kick MS6 are off, so its start-up is disabled too.
-   * - pbias at vdd
-     - The buffers' current sources are off.
-   * - vg_buf at vdd
-     - The buffers' followers and the replica follower are off. In each buffer MZ then holds the follower's drain at vss, so the shunt stays off and the buffer's outputs stay high.
-   * - ntail at vss
+   * - pbias
+     - vdd, MD9 (1/0.5)
+     - The buffers' sink reference MR is off.
+   * - ntail
+     - vss, MD8 (1/0.5)
      - The output tails and every ntail copy are off.
-   * - vg_pair at vdd, MN10's path open
-     - The output pairs' gates sit above their running level, so the tails leave triode as soon as ntail returns. MD12 opens the path of the pair replica MN10 and RR, so the held node draws no current.
+   * - p7
+     - vdd, MD13 (1/0.5)
+     - MP8 does not leak into vg_pair.
+   * - pr
+     - vss, MQ2 (1/0.5)
+     - MD12, which closes the path of the pair replica MN10 and RR, takes its gate from pr and is open. After pd falls MQ1, a 1/24 copy of MP8 on p7, raises pr only once MP7 and MP8 conduct, so vg_pair does not dip under its held level while MP8 is still off.
+   * - vg_buf
+     - the divider RD1 and RD2, MF's path opened by MW1 (10/0.13)
+     - vg_buf is not clamped. The static rhigh divider at 0.423 of vdd sits on vg_buf in use too, and in power-down it alone holds vg_buf, and with it the followers' gates, near their running level. Its source resistance is 1.2 Mohm, high beside the replica follower MF that sets vg_buf in use.
+   * - vg_pair
+     - vg_buf, MW2 (2/0.13)
+     - vg_pair and, through RG, the output pairs' gates sit at the hold.
 
-The powerdown bench ramps vdd from 0 V with pd following it, holds pd high for 12 us while the input coupling charges to the held vg_buf, reads the mean supply current over the 2 us before pd falls, and lowers pd with a 1 ns edge. The wake-up is timed from pd crossing vdd / 2 until the core current and the common mode of both outputs stay within 2 % of their values in the bench's operating point with pd low. The figures at every corner are given in the following table from |run|, extracted core.
+Each ppf_buffer holds its own nodes with the switches in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 56
+
+   * - Node
+     - Held at, by
+     - Effect
+   * - out_p, out_n
+     - vg_buf, MYp and MYn (2/0.13)
+     - The buffer's outputs, the RCPF's inputs, sit at the hold. The followers' gates and sources are then at the same level, so the followers see no Vsg, and the RCPF and the pair gates sit at one level, so each output-stage coupling cap holds about zero charge. The RCPF runs close to vg_pair, so that charge is near its running value.
+   * - d_p, d_n
+     - vss, MZp and MZn (0.5/2)
+     - The shunts MH stay off. MZ's gate is on pd, so in use it carries leakage only.
+   * - pg_p, pg_n
+     - vdd, MKp and MKn (1/0.5)
+     - The class-AB current sources MC are off through RX. The followers' gates are held low, so without this clamp MC would feed the followers in power-down.
+   * - nbias
+     - vss, MKb (1/0.5)
+     - The sinks MS and the feeds ME are off.
+
+After pd falls, pg_p, pg_n and nbias return from the rails. The diodes MG and their feeds ME, and the sink reference MR and MB, are therefore sized for that slew as well as for their currents, with MC's current unchanged.
+
+The divider's level is the hold's level only while leakage is small beside the divider's current of a fraction of a microampere. At the hot corners leakage pulls the held node below 0.423 of vdd, so there the followers and the pair gates start further from their running level. The wake-up figures of sections 5.2 and 5.3 are taken with it.
+
+5.2 Power-down bench
+--------------------
+
+The powerdown bench first solves the operating point with pd low, which gives the running values of the core current, both outputs' common mode and the supply current, and then runs an AC analysis at 10 MHz on each port in turn for the running gain. Two transient runs then start from the operating point with pd high. ngspice solves that point with each source's DC value, so the deck sets the DC value of pd to the supply beside its PWL. A start is accepted only when pd is at vdd, the core's resistor node rb is under 1 mV, ng under 10 mV, pg within 10 mV of vdd and the supply current under 1 % of that corner's running current. Otherwise the bench gives no figure, because the point would not be the powered-down state. The readings of the start, the worse of the two runs at each corner, are given in the following table from |run|, extracted core.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part pd start
+   :end-before: .. end pd start
+
+In the first run pd stays at vdd for 2.1 us, and the supply current in power-down is the mean over the 2 us before pd falls. pd then falls with a 1 ns edge, and a 10 MHz tone of 40 mVppd differential EMF on port 1 starts 0.1 us before the edge. The second run drives port 2 in the same way, with pd falling 0.1 us after its start. The wake-up is timed from pd falling through vdd / 2 until the core current and the common mode of both outputs stay within 2 % of their running values. A third run ramps vdd from 0 V in 100 ns with pd following it and holds pd high for 12 us. Its mean supply current over the last 2 us is printed beside the settled figure, and its pair gates count toward the pair gates' peak. The figures at every corner are given in the following table from |run|, extracted core.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part powerdown
    :end-before: .. end powerdown
 
-The own row pd_current holds the supply current in power-down to 1 uA at typical only, because leakage sets it. At the hot corners the leakage is much larger, 6.5 uA at slow_hot and 42.4 uA at fast_hot. An operating point of the fast_hot deck with pd high (scratch copy, not kept) puts 24.8 uA of it in the four output tails, 9.9 uA in the two buffers and 7.7 uA in the bias. The wake-up row holds the wake-up to 2 us at every corner, and it reads 0.82 us at worst (slow_cold). The core current settles within 0.12 to 0.20 us at every corner, and the outputs' common mode sets the wake-up time. The planted fault pd_sense_unswitched, which leaves MS7 out, reads 2.16 uA at tt and is caught by the pd_current row.
+The own row pd_current holds the settled supply current in power-down to 1 uA at typical only, because leakage sets it. At the hot corners the leakage is much larger, and it is printed only. The wake-up row holds the wake-up to 2 us at every corner. The core current settles first, and the outputs' common mode sets the wake-up time. The planted fault pd_sense_unswitched leaves MS7 out and is entered against the pd_current row.
 
-The wake-up at every corner is shown below.
+The output pairs' gates stay well below vdd across both edges, and the pair_gate row holds them to at most 0.1 V above vdd. The tails' lowest Vds falls in the first half microsecond after the edge, while the tails already conduct and the pair gates still sit near the hold.
+
+The wake-up of the core current and of the outputs' common mode at every corner is shown below.
 
 .. figure:: datasheet_wake.png
 
    Core current and common mode of out_i against their running values after pd falls, at the five corners (|run|, extracted core).
 
-No other bench leaves pd high. Every bench of the whole filter ties pd to 0 V through the shared fixture, the bias and output-stage benches and the model's block runs tie it to 0 V in their own instance of ppf_bias, and the buffer and rcpf benches have no bias cell. Every other figure in this datasheet is therefore taken with the IP running.
+5.3 Wake-up of the filter
+-------------------------
+
+The wake-up row times the bias and the outputs' common mode, and neither sees the signal path. The filter's function after the edge is therefore judged on the tone. The transfers of each port's run are fitted over the 8 periods that end 2 us after pd falls and combined by superposition, as the ac bench combines them, into the image rejection and the wanted gain of each output. The own rows wake_irr and wake_gain hold the worse output's image rejection to at least 32 dB and its gain to within 0.5 dB of the running gain from the AC analysis, at every corner. The same figures for the 8 periods that end 1 us after the edge are printed and gate no row. Both windows are in the table of section 5.2. Where the wanted tone of the 1 us window lies more than 20 dB under the running gain, the bench gives no image rejection for it, and the table reads no tone.
+
+The 1 us window shows that the filter is not yet working 1 us after the edge at most corners. There the wanted gain lies more than 0.5 dB under the running gain, the most at slow_cold, and the image rejection lies below that of the 2 us window. The tone on port 1 at slow_cold is shown below with both windows and the running amplitude. out_i carries almost none of the tone for the first half of the 1 us window, until the output stages take their current and the outputs' common mode falls toward its running value, so that window holds only part of the tone. By the 2 us window the amplitude has nearly reached its running value.
+
+.. figure:: datasheet_wake_signal.png
+
+   out_i with a 10 MHz tone on port 1 across the pd edge at slow_cold, the two windows with the amplitude fitted in each, and the running amplitude from the bench's AC analysis (|run|, extracted core).
+
+5.4 Other benches
+-----------------
+
+No other bench leaves pd high. Every bench of the whole filter ties pd to 0 V through the shared fixture. The bias and output-stage benches and the model's block runs tie it to 0 V in their own instances of ppf_bias and, where they hold buffers, of ppf_buffer. The buffer benches take their bias from the bias cell's netlist through benches/buffer_fixture.inc, where pd is tied to 0 V on the buffer and on the bias, and the rcpf bench has no bias cell. Every other figure in this datasheet is therefore taken with the IP running.
 
 6. Typical curves
 =================
@@ -343,8 +416,8 @@ The following are not covered by this datasheet or by the runs behind it.
 - The model holds each buffer and output stage to one real gain, so it is fitted for the 10 MHz figures and does not follow the gain's slope over the band.
 - The start-up fault (the start-up device left open) fails the start-up row at tt, slow_cold and fast_cold only. At slow_hot and fast_hot the core starts from leakage within the 2 us row (1.31 and 0.73 us), so the fault is not seen at those corners.
 - The IP has no second centre frequency.
-- The supply current in power-down is bounded at tt only. At the hot corners it is leakage and reaches 42.4 uA at fast_hot (section 5).
-- The wake-up was simulated once, after 12 us with pd high from power-up. Longer stays in power-down and repeated cycles were not simulated.
+- The supply current in power-down is bounded at tt only. At the hot corners it is leakage, and it is printed only (section 5.2).
+- The wake-up was simulated from the settled powered-down state only, the operating point with pd high. A wake-up soon after a power-up with pd high, or after a short stay in power-down, and repeated cycles were not simulated.
 - Noise comes from .noise only. No transient noise was simulated.
 - Mismatch was run at tt only, with 30 samples of the whole filter.
 - The corner crossings outside the five sign-off corners were run once outside CI ("Operating points", section 3), and are not part of these tables.

@@ -20,6 +20,7 @@ import numpy as np  # noqa: E402
 
 import datafile  # noqa: E402
 import nodal_montecarlo  # noqa: E402
+import powerdown  # noqa: E402
 from datafile import MeasureError  # noqa: E402
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -46,11 +47,23 @@ MODEL_FIGURES = (
 )
 
 POWERDOWN_FIGURES = (
-    ("pd_current_ua",    "Supply current with pd high",                  "uA"),
-    ("wake_us",          "Wake-up, latest of the three",                 "us"),
-    ("wake_core_us",     "Wake-up of the core current",                  "us"),
-    ("wake_out_i_cm_us", "Wake-up of the common mode of out_i",          "us"),
-    ("wake_out_q_cm_us", "Wake-up of the common mode of out_q",          "us"),
+    ("pd_current_ua",          "Supply current with pd high, settled",          "uA"),
+    ("pd_current_powerup_ua",  "Supply current with pd high, after power-up",   "uA"),
+    ("wake_us",                "Wake-up, latest of the three",                  "us"),
+    ("wake_core_us",           "Wake-up of the core current",                   "us"),
+    ("wake_irr_db",            "Image rejection, 2 us window",                  "dB"),
+    ("wake_gain_error_db",     "Gain error against running, 2 us window",       "dB"),
+    ("wake_irr_1us_db",        "Image rejection, 1 us window",                  "dB"),
+    ("wake_gain_error_1us_db", "Gain error against running, 1 us window",       "dB"),
+    ("pair_gate_peak_v",       "Highest pair gate, power-up and pd fall",       "V"),
+    ("tail_vds_min_v",         "Lowest tail Vds in the 2 us after pd falls",    "V"),
+)
+
+START_FIGURES = (
+    ("start_core_mv",     "Core resistor node rb",            "mV"),
+    ("start_ng_mv",       "Core mirror gate ng",              "mV"),
+    ("start_pg_mv",       "pg under vdd",                     "mV"),
+    ("start_current_pct", "Supply current against running",   "%"),
 )
 
 NOISE_BLOCKS = (
@@ -429,8 +442,10 @@ def operating_table(folder, corners):
 
 
 # One figure a row and one corner a column, from each corner's log of
-# a bench; a bench missing from the run reads not run.
-def bench_figures_table(folder, corners, bench, log, listed):
+# a bench; a bench missing from the run reads not run. absent gives the
+# text of a figure that the bench leaves out by design, or None when
+# its absence is a fault.
+def bench_figures_table(folder, corners, bench, log, listed, absent=None):
     logs = {corner: folder / bench / corner / log for corner in corners}
     present = {corner: path for corner, path in logs.items() if path.is_file()}
     if not present:
@@ -440,13 +455,21 @@ def bench_figures_table(folder, corners, bench, log, listed):
     figures = {}
     for corner, path in present.items():
         figures[corner] = read_figures(path, names)
-        missing = [name for name in names if name not in figures[corner]]
+        missing = [name for name in names if name not in figures[corner]
+                   and (absent is None or absent(name, figures[corner]) is None)]
         if missing:
             raise MeasureError(f"{path}: no {', '.join(missing)}")
+
+    def cell(corner, name, unit):
+        if corner not in figures:
+            return "not run"
+        if name not in figures[corner]:
+            return absent(name, figures[corner])
+        return number(figures[corner][name], unit)
+
     rows = []
     for name, about, unit in listed:
-        rows.append([f"{about} ({unit})"] + [number(figures[corner][name], unit) if corner in figures else "not run"
-                                            for corner in corners])
+        rows.append([f"{about} ({unit})"] + [cell(corner, name, unit) for corner in corners])
     return list_table(["Figure"] + corners, rows)
 
 
@@ -454,8 +477,22 @@ def model_table(folder, corners):
     return bench_figures_table(folder, corners, "model", "command.log", MODEL_FIGURES)
 
 
+# The bench gives no rejection for a window whose wanted tone lies more
+# than its tone window from the running gain, and says so. Only the
+# early window may go without one.
+def early_window_absent(name, figures):
+    error = figures.get("wake_gain_error_1us_db")
+    if name == "wake_irr_1us_db" and error is not None and error > powerdown.TONE_WINDOW:
+        return "no tone"
+    return None
+
+
 def powerdown_table(folder, corners):
-    return bench_figures_table(folder, corners, "powerdown", "post.log", POWERDOWN_FIGURES)
+    return bench_figures_table(folder, corners, "powerdown", "post.log", POWERDOWN_FIGURES, early_window_absent)
+
+
+def powerdown_start_table(folder, corners):
+    return bench_figures_table(folder, corners, "powerdown", "post.log", START_FIGURES)
 
 
 def noise_table(folder, corner="tt"):
@@ -599,6 +636,7 @@ def generate(folder, config_path, core_folder=None, core_config_path=None, rcpf_
     lines += part("specification", spec_table(folder, config, values, limits))
     lines += part("own", spec_table(folder, config, values, own))
     lines += part("operating", operating_table(folder, config["corners"]))
+    lines += part("pd start", powerdown_start_table(folder, config["corners"]))
     lines += part("powerdown", powerdown_table(folder, config["corners"]))
     lines += part("noise", noise_table(folder))
     for spec in mismatch:

@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 
 import datasheet_tables  # noqa: E402
 import datafile  # noqa: E402
+import function_irr  # noqa: E402
 import harmonics  # noqa: E402
 import nodal_montecarlo  # noqa: E402
 import powerdown  # noqa: E402
@@ -234,6 +235,70 @@ def plot_wake(run, label, out):
     save(fig, out / "datasheet_wake.png")
 
 
+# Port 1's tone at out_i across the pd edge, the two windows that the
+# bench judges and the running amplitude of the same tone from the
+# bench's AC run with pd low. Times are from pd falling through half
+# the supply, as the bench takes them.
+def wake_signal(folder):
+    table = datafile.read_table(folder / "powerdown_port1.dat", min_rows=3)
+    time = datafile.increasing_scale(table, "time")
+    _, moment = powerdown.release(time, table.real("vdd"), table.real("pd"), table.path)
+    step = harmonics.uniform_step(time, table.path)
+
+    windows = []
+    for after in (powerdown.EARLY, powerdown.JUDGED):
+        end = moment + after
+        if end > time[-1] + 0.5 * step:
+            raise MeasureError(f"{table.path}: run ends at {1e6 * time[-1]:.4g} us, "
+                               f"before the window that ends at {1e6 * end:.4g} us")
+        count = int(np.searchsorted(time, end + 0.5 * step))
+        window = harmonics.last_periods(time[:count], powerdown.FREQUENCY, powerdown.PERIODS,
+                                        function_irr.HIGHEST, table.path)
+        tones = {name: harmonics.phasors(time[window], table.real(name)[window], powerdown.FREQUENCY,
+                                         function_irr.HIGHEST)[1] for name in ("src", "out_i")}
+        if not abs(tones["src"]) > 0:
+            raise MeasureError(f"{table.path}: src has no tone in the window ending {1e6 * after:.3g} us after pd falls")
+        windows.append({"after": after, "begin": time[window.start] - moment, "end": time[window.stop - 1] - moment,
+                        "source": abs(tones["src"]), "amplitude": abs(tones["out_i"])})
+
+    frequency, t11, _, _, _ = superposition.read_ac_pair(folder, sweep=(powerdown.FREQUENCY, powerdown.FREQUENCY),
+                                                         prefix="powerdown_ac")
+    transfer = abs(superposition.resample(frequency, np.array([powerdown.FREQUENCY]), t11)[0][0])
+    if not transfer > 0:
+        raise MeasureError(f"{folder / 'powerdown_ac_port1.dat'}: out_i carries nothing at "
+                           f"{powerdown.FREQUENCY / 1e6:g} MHz with pd low")
+    return {
+        "time": time - moment,
+        "out_i": table.real("out_i"),
+        "windows": windows,
+        "running": transfer * windows[-1]["source"],
+    }
+
+
+def plot_wake_signal(run, label, out, corner="slow_cold"):
+    signal = wake_signal(folder_of(run, "powerdown", corner))
+    shown = (signal["time"] >= -0.2e-6) & (signal["time"] <= 2.2e-6)
+    fig, axes = figure()
+    axes.plot(1e6 * signal["time"][shown], 1e3 * signal["out_i"][shown], color="black", linewidth=0.5,
+              label="out_i, port 1 driven")
+    running = 1e3 * signal["running"]
+    axes.axhline(running, color="tab:blue", linewidth=1.0, linestyle="--",
+                 label=f"running amplitude from the AC run, {running:.1f} mV")
+    axes.axhline(-running, color="tab:blue", linewidth=1.0, linestyle="--")
+    for window, colour in zip(signal["windows"], ("tab:orange", "tab:green")):
+        axes.axvspan(1e6 * window["begin"], 1e6 * window["end"], color=colour, alpha=0.2,
+                     label=f"{powerdown.PERIODS} periods ending {1e6 * window['after']:.0f} us after pd falls, "
+                           f"fitted {1e3 * window['amplitude']:.1f} mV")
+    axes.set_xlim(-0.2, 2.2)
+    axes.set_ylim(-1.6 * running, 2.6 * running)
+    axes.set_xlabel("Time from pd falling through vdd / 2 (us)")
+    axes.set_ylabel("out_i, differential (mV)")
+    axes.set_title(f"10 MHz tone across the pd edge, {corner}, {label}, {source(run, 'powerdown', corner)}",
+                   fontsize=9)
+    axes.legend(fontsize=7, loc="upper left")
+    save(fig, out / "datasheet_wake_signal.png")
+
+
 # ------------------------------------------------------------------
 # Mismatch
 # ------------------------------------------------------------------
@@ -283,6 +348,7 @@ def measure(argv):
     plot_thd(run, label, out)
     plot_startup(run, label, out)
     plot_wake(run, label, out)
+    plot_wake_signal(run, label, out)
     plot_mismatch(run, label, out, options.rcpf_mismatch_run)
     return 0
 

@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from datafile import MeasureError
@@ -243,8 +244,12 @@ def test_number_keeps_small_values(value, unit, text):
 # Power-down and noise logs
 # ------------------------------------------------------------------
 
-POWERDOWN_LOG = ("pd_current_ua = 0.526033\nwake_us = 0.688551\nwake_core_us = 0.190874\n"
-                 "wake_out_i_cm_us = 0.68855\nwake_out_q_cm_us = 0.688551\n")
+POWERDOWN_LOG = ("start_pd_pct = 0\npd_current_ua = 0.526033\npd_current_powerup_ua = 0.60885\n"
+                 "wake_us = 0.688551\nwake_core_us = 0.190874\nwake_out_i_cm_us = 0.68855\n"
+                 "wake_out_q_cm_us = 0.688551\nrunning_gain_port1_db = 1.05365\nwake_gain_error_db = 0.106789\n"
+                 "wake_gain_diff_db = -0.106789\nwake_gain_error_1us_db = 11.2804\n"
+                 "wake_gain_diff_1us_db = -11.2804\npair_gate_peak_v = 0.898638\npair_gate_margin_mv = 100.416\n"
+                 "tail_vds_min_v = 0.012371\nwake_irr_1us_db = 30.8896\nwake_irr_db = 47.1329\n")
 
 NOISE_LOG = "\n".join(f"noise_{block}_{spot}_nv = {10 * index + offset}"
                       for index, (block, _) in enumerate(tables.NOISE_BLOCKS)
@@ -261,19 +266,44 @@ def test_powerdown_not_run(tmp_path):
     assert text.count("not run") >= 2
 
 
+def powerdown_row(lines, about):
+    row = lines.index(f"   * - {about}")
+    return lines[row + 1:row + 4]
+
+
 def test_powerdown_log_read(tmp_path):
     write_log(tmp_path, "powerdown", "tt", "post.log", POWERDOWN_LOG)
     write_log(tmp_path, "powerdown", "slow", "post.log", POWERDOWN_LOG.replace("0.526033", "42.3724"))
     lines = tables.powerdown_table(tmp_path, ["tt", "slow", "fast"])
-    row = lines.index("   * - Supply current with pd high (uA)")
-    assert lines[row + 1:row + 4] == ["     - 0.53", "     - 42.4", "     - not run"]
-    assert "     - 0.69" in lines
+    assert powerdown_row(lines, "Supply current with pd high, settled (uA)") == ["     - 0.53", "     - 42.4",
+                                                                                 "     - not run"]
+    assert powerdown_row(lines, "Supply current with pd high, after power-up (uA)")[0] == "     - 0.61"
+    assert powerdown_row(lines, "Wake-up, latest of the three (us)")[0] == "     - 0.69"
+    assert powerdown_row(lines, "Image rejection, 2 us window (dB)")[0] == "     - 47.13"
+    assert powerdown_row(lines, "Gain error against running, 2 us window (dB)")[0] == "     - 0.11"
+    assert powerdown_row(lines, "Image rejection, 1 us window (dB)")[0] == "     - 30.89"
+    assert powerdown_row(lines, "Gain error against running, 1 us window (dB)")[0] == "     - 11.28"
+    assert powerdown_row(lines, "Highest pair gate, power-up and pd fall (V)")[0] == "     - 0.899"
+    assert powerdown_row(lines, "Lowest tail Vds in the 2 us after pd falls (V)")[0] == "     - 0.012"
+
+
+# The bench leaves out the early window's rejection when that window's
+# tone is more than its tone window under the running gain.
+def test_powerdown_early_window_without_tone(tmp_path):
+    log = POWERDOWN_LOG.replace("wake_irr_1us_db = 30.8896\n", "").replace("= 11.2804", "= 24.5")
+    write_log(tmp_path, "powerdown", "tt", "post.log", log)
+    lines = tables.powerdown_table(tmp_path, ["tt"])
+    assert powerdown_row(lines, "Image rejection, 1 us window (dB)")[0] == "     - no tone"
 
 
 @pytest.mark.parametrize("log", [
     POWERDOWN_LOG.replace("wake_us = 0.688551\n", ""),
     POWERDOWN_LOG.replace("0.526033", "low"),
     POWERDOWN_LOG.replace("0.526033", "nan"),
+    POWERDOWN_LOG.replace("wake_irr_1us_db = 30.8896\n", ""),
+    POWERDOWN_LOG.replace("wake_irr_db = 47.1329\n", "").replace("= 11.2804", "= 24.5"),
+    POWERDOWN_LOG.replace("wake_irr_1us_db = 30.8896\n", "").replace("wake_gain_error_1us_db = 11.2804\n", ""),
+    POWERDOWN_LOG.replace("tail_vds_min_v = 0.012371\n", ""),
 ])
 def test_powerdown_log_missing_or_garbled_fails(tmp_path, log):
     write_log(tmp_path, "powerdown", "tt", "post.log", log)
@@ -390,7 +420,72 @@ def test_wake_plot_garbled_data_fails(tmp_path):
     folder = run / "powerdown" / "tt"
     folder.mkdir(parents=True)
     (folder / "powerdown_op.dat").write_text(" core out_i_cm out_q_cm\n 0.1 0.9 0.9\n")
-    (folder / "powerdown_run.dat").write_text(" time vdd pd isupply core out_i_cm out_q_cm\n"
-                                              " 0 1.2 1.2 1e-6 0 1.2 1.2\n 1e-6 1.2 x 1e-6 0.1 0.9 0.9\n")
-    with pytest.raises(MeasureError):
+    (folder / "powerdown_port1.dat").write_text(" time vdd pd isupply core out_i_cm out_q_cm\n"
+                                                " 0 1.2 1.2 1e-6 0 1.2 1.2\n 1e-6 1.2 x 1e-6 0.1 0.9 0.9\n"
+                                                " 2e-6 1.2 0 1e-6 0.1 0.9 0.9\n")
+    (folder / "post.log").write_text("wake_us = 0.6\n")
+    with pytest.raises(MeasureError, match="non-numeric"):
         plot_datasheet.plot_wake(run, "run", tmp_path)
+
+
+# ------------------------------------------------------------------
+# Tone across the pd edge
+# ------------------------------------------------------------------
+
+STEP      = 2e-9
+EDGE      = 2.1e-6
+TONE      = 0.02
+AC_GAIN   = 0.6
+LATE_GAIN = 0.5
+
+
+# pd falls in one step at 2.1 us, and out_i carries the tone only from
+# 1.1 us after the edge, so the early window holds none of it.
+def write_wake_records(folder, length=4.3e-6):
+    folder.mkdir(parents=True, exist_ok=True)
+    time = STEP * np.arange(int(round(length / STEP)) + 1)
+    pd = np.where(time < EDGE + STEP / 2, 1.2, 0.0)
+    src = np.where(time >= EDGE - 0.1e-6, TONE * np.sin(2 * np.pi * 10e6 * time), 0.0)
+    out_i = np.where(time >= EDGE + 1.1e-6, LATE_GAIN * src, 0.0)
+    rows = [" time vdd pd src out_i"] + [f" {t:.10e} 1.2 {p:.10e} {v:.10e} {o:.10e}"
+                                         for t, p, v, o in zip(time, pd, src, out_i)]
+    (folder / "powerdown_port1.dat").write_text("\n".join(rows) + "\n")
+    value = AC_GAIN * np.exp(0.3j)
+    for port in (1, 2):
+        (folder / f"powerdown_ac_port{port}.dat").write_text(
+            " frequency out_i out_i out_q out_q\n" + "".join(
+                f" {frequency:.6e} {value.real:.9f} {value.imag:.9f} 0.1 0.2\n"
+                for frequency in (9.9e6, 10e6, 10.1e6)))
+    return folder
+
+
+def test_wake_signal_windows_and_running_amplitude(tmp_path):
+    signal = plot_datasheet.wake_signal(write_wake_records(tmp_path / "slow_cold"))
+    early, judged = signal["windows"]
+    assert judged["end"] == pytest.approx(2e-6, abs=STEP)
+    assert judged["begin"] == pytest.approx(1.2e-6, abs=1.5 * STEP)
+    assert early["end"] == pytest.approx(1e-6, abs=STEP)
+    assert early["amplitude"] == pytest.approx(0, abs=1e-6)
+    assert judged["amplitude"] == pytest.approx(LATE_GAIN * TONE, rel=1e-3)
+    assert signal["running"] == pytest.approx(AC_GAIN * TONE, rel=1e-3)
+    assert signal["time"][0] == pytest.approx(-EDGE, abs=STEP)
+
+
+def test_wake_signal_short_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="before the window"):
+        plot_datasheet.wake_signal(write_wake_records(tmp_path / "slow_cold", length=3.9e-6))
+
+
+def test_wake_signal_without_ac_run_fails(tmp_path):
+    folder = write_wake_records(tmp_path / "slow_cold")
+    (folder / "powerdown_ac_port1.dat").unlink()
+    with pytest.raises(MeasureError, match="powerdown_ac_port1"):
+        plot_datasheet.wake_signal(folder)
+
+
+def test_wake_signal_plot_written(tmp_path):
+    run = make_run(tmp_path / "run", ROWS)
+    folder = write_wake_records(run / "powerdown" / "slow_cold")
+    (folder / "cells.spice").write_text(EXTRACTED)
+    plot_datasheet.plot_wake_signal(run, "run", tmp_path)
+    assert (tmp_path / "datasheet_wake_signal.png").stat().st_size > 0
