@@ -54,6 +54,9 @@ ROWS = (
     ("kick_off",          "Vbe/R kick current against the loop's (own row)",               None),
     ("pd_current",        "Supply current with pd high (own row, judged at tt)",           None),
     ("wake",              "Wake-up after pd falls (own row)",                              2),
+    ("wake_irr",          "Image rejection 2 us after pd falls (own row)",                 1),
+    ("wake_gain",         "Gain 2 us after pd falls, from running (own row)",              2),
+    ("pair_gate",         "Pair gates under vdd + 0.1 V across both edges (own row)",      1),
 )
 
 

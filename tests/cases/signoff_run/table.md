@@ -23,5 +23,5 @@
 | Real-number model's passband gain at 10 MHz, lower output port | at least -3 | 0.11 | dB | fast_hot | 0.11 | 1.59 | met on the schematic |
 | Real-number model's passband gain at 10 MHz, higher output port | at most 3 | 1.59 | dB | fast_cold | 0.11 | 1.59 | met on the schematic |
 | Current of the Vbe/R loop's kick device against the loop current, at the operating point and the end of every start | at most 1 | 0.088 | % | fast_hot | 1e-05 | 0.088 | met on the schematic |
-| Supply current with pd high, mean over the 2 us before pd falls, 12 us after power-up | at most 1 | 0.53 | uA | tt | 0.53 | 0.53 | met on the schematic |
+| Supply current with pd high, mean over the 2 us before pd falls, from the operating point with pd high | at most 1 | 0.53 | uA | tt | 0.53 | 0.53 | met on the schematic |
 | Wake-up from pd falling until the core current and both outputs' common mode stay within 2 % of their running values | at most 2 | 0.82 | us | slow_cold | 0.41 | 0.82 | met on the schematic |
