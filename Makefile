@@ -122,10 +122,12 @@ crossings: setup netlist layout
 SIGNOFF_RUN   ?= build/signoff/polyphase/spec
 CORE_RUN      ?= build/signoff/ppf_rcpf/spec
 RCPF_MC_RUN   ?= build/signoff/rcpf_mismatch.sim.rcpf/spec
+SPLIT_RUN     := build/signoff/mismatch_split.sim.split/spec
+SPLIT_SAMPLES ?= 200
 UNITS_RUN     ?= build/units
 KIT_SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
-.PHONY: datasheet rcpf-mismatch unit-mismatch
+.PHONY: datasheet rcpf-mismatch mismatch-split unit-mismatch
 
 # The sign-off run must exist, and signoff is never started from here.
 # The core run, the RCPF mismatch sweep and the unit check are optional
@@ -142,6 +144,12 @@ datasheet: setup
 # Outside CI: 300 mismatch samples of the RCPF schematic alone at tt
 rcpf-mismatch: setup netlist
 	signoff sim sweeps/rcpf_mismatch.toml rcpf --corner tt -j 2
+
+# Outside CI: 200 mismatch samples of the whole filter at tt, with the
+# mismatch on in every block, in one block at a time and in none
+mismatch-split: setup netlist layout
+	signoff sim sweeps/mismatch_split.toml split --corner tt --samples $(SPLIT_SAMPLES) -j 2
+	$(PYTHON) measure/mismatch_summary.py $(SPLIT_RUN) --samples $(SPLIT_SAMPLES)
 
 # Outside CI: 200 seeded units of every stage's rppd and cap_cmim
 unit-mismatch: setup

@@ -470,3 +470,51 @@ The drawn core splits every resistor into two series halves, and the extraction 
      - 27.2
 
 The output stage fell from 29.0 to 17.4 nV/rtHz. Each tail now carries 400 uA in place of 200 uA, Rs and RL are about half their former values, the pair is four times as wide, and the gate coupling of 8 pF in place of 2 pF with 125 kohm in place of 250 kohm of gate-bias rhigh lowers that resistor's share. The core's share referred to the port fell by 0.75 dB, close to the rise of the buffers' gain into the core, which read -1.11 to -1.42 dB over 7 to 14 MHz before and -0.39 to -0.41 dB after (ac bench at tt on both circuits, the earlier one in the same way as its noise run). The core is now the largest block, and its third stage alone gives 17.7 nV/rtHz. In the buffer the current sources' share fell from 2.2 to 0.25 nV/rtHz each, and the sinks, which the earlier buffer did not have, give 1.6 nV/rtHz each.
+
+5. Mismatch by block
+====================
+
+``make mismatch-split`` runs the ac bench on 200 mismatch samples at tt, seeds 1 to 200 as signoff gives a row's samples, and runs each sample six times at its seed: with the kit's mismatch on in every block, in one block alone and in none. The blocks are the two buffers, the RCPF core, the two output stages and the bias, each with every device of its cell. A block's mismatch is switched off by mm_ok=0 on its devices in a copy of the netlist. The kit's library then draws nothing for those devices, and the devices after them would take their draws, so the bench (measure/mismatch_split.py) simulates a copy of the library in which every device draws as it does with every block on. The variant with every block on gives the ac bench's own figures at each of the 200 seeds, and the variant with none gives one figure at every seed. The run was made on 2026-12-23 on this circuit, with the RCPF core extracted and the other blocks on their schematics, and took 12.7 minutes on two cores. The image rejection of the worse output port, at 10 MHz and at its lowest over 7 to 14 MHz, is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - 10 MHz, worst (dB)
+     - 10 MHz, median (dB)
+     - 7 to 14 MHz, worst (dB)
+     - 7 to 14 MHz, median (dB)
+   * - Every block
+     - 52.78
+     - 58.65
+     - 42.96
+     - 44.41
+   * - Buffers
+     - 55.26
+     - 60.29
+     - 44.02
+     - 44.74
+   * - RCPF core
+     - 53.60
+     - 59.51
+     - 42.91
+     - 44.46
+   * - Output stages
+     - 61.55
+     - 61.55
+     - 44.87
+     - 44.87
+   * - Bias
+     - 61.55
+     - 61.55
+     - 44.87
+     - 44.87
+   * - No block
+     - 61.55
+     - 61.55
+     - 44.87
+     - 44.87
+
+The RCPF core sets the worst figure, alone over the band and with the buffers close behind at 10 MHz, where the core alone leaves the larger image in 128 of the 200 samples. The output stages and the bias move no printed digit, because each port's rejection is taken through one output stage, whose gain is then the same for both sequences, and the bias feeds both buffers and both output stages alike.
+
+With no block's mismatch on the bench reads 61.55 dB at 10 MHz and 44.87 dB over the band, against 62.03 and 44.89 dB in the run without mismatch. With mm_ok=0 the kit's rppd and rhigh still sit one sigma of each term off their nominal values, as noted in the datasheet (section 7.1). A scratch copy of the library without that offset gave 62.03 and 44.89 dB for the same variant.

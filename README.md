@@ -23,7 +23,7 @@ Two commands do all the set-up on a fresh machine of this kind and run the work.
 | `make results` | Main job. Sets up the Python environment, netlists the leaf cells, draws the RCPF core and runs every testbench on the whole filter at the typical corner, with the core extracted, printing each figure against its limit. |
 | `make test` | Tests. The same set-up, then the measurement code's pytest cases, then `signoff run` on every configuration in `signoff/`, then the pending list `signoff/pending`. CI runs this through `.ci/run`. |
 
-The project needs ngspice 45, xschem, Magic 8.3, GNU make, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this workplace. The model needs Verilator 5 and Icarus Verilog 13, which the machine image carries. The set-up makes a virtual environment in `build/venv` (installing Debian's python3-venv where it is missing) and installs numpy, scipy, matplotlib, pytest and the klayout module into it. Every Python step runs from there. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the IP is not signed off yet. The datasheet is `doc/datasheet.rst`. `make datasheet` regenerates its tables and plots from the last sign-off run in `build/signoff/polyphase/spec`, and never starts signoff itself. `make rcpf-mismatch` (300 mismatch samples of the RCPF schematic alone) and `make unit-mismatch` (200 seeded units of each stage's rppd and cap_cmim) make the datasheet's mismatch comparisons outside CI. `make crossings` runs the corner crossings outside CI, and `make layout-plot` redraws the layout picture `doc/ppf_rcpf_layout.png` from the built GDS.
+The project needs ngspice 45, xschem, Magic 8.3, GNU make, Python 3, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this workplace. The model needs Verilator 5 and Icarus Verilog 13, which the machine image carries. The set-up makes a virtual environment in `build/venv` (installing Debian's python3-venv where it is missing) and installs numpy, scipy, matplotlib, pytest and the klayout module into it. Every Python step runs from there. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the IP is not signed off yet. The datasheet is `doc/datasheet.rst`. `make datasheet` regenerates its tables and plots from the last sign-off run in `build/signoff/polyphase/spec`, and never starts signoff itself. `make rcpf-mismatch` (300 mismatch samples of the RCPF schematic alone) and `make unit-mismatch` (200 seeded units of each stage's rppd and cap_cmim) make the datasheet's mismatch comparisons outside CI. `make mismatch-split` runs 200 mismatch samples of the whole filter with the mismatch on in one block at a time and prints each block's image rejection ("Operating points", section 5). `make crossings` runs the corner crossings outside CI, and `make layout-plot` redraws the layout picture `doc/ppf_rcpf_layout.png` from the built GDS.
 
 ## 2. Results
 
