@@ -210,7 +210,7 @@ The margin redesign and the power-down mode were reviewed once they had landed, 
      - The worst of 200 mismatch samples at 10 MHz fell from 55.24 to 52.78 dB with the new buffer and output stage, and nothing said which devices set it.
      - moderate
      - A mismatch split: the same seeded samples with mismatch on one block at a time, set by the kit's per-instance mm_ok in a copy of the netlist.
-     - ``make mismatch-split`` outside CI, its table in "Operating points", section 6.
+     - ``make mismatch-split`` outside CI, its table in "Operating points", section 6: 53.81 dB worst at 10 MHz with every block on, 54.47 dB for the core alone and 57.87 dB for the buffers. The core's rppd set it. The aim of 55 dB is not met, and the wider bars that would reach it are left for the redraw of the core with the second band's banks.
    * - F4
      - benches/buffer_fixture.inc carried its own copy of the bias core, so a change to the bias cell did not reach the buffer's benches.
      - moderate

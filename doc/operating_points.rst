@@ -5,7 +5,7 @@ Operating points
 1. Typical corner
 =================
 
-The filter is biased from ppf_bias. Its constant-gm core sets the buffers' sinks and current sources, a blend of the core's PTAT current and a Vbe/R current from a substrate pnp sets ntail, and two replicas set vg_buf for the followers and vg_pair for the output pairs' gates. Each buffer is a super source follower, in which the sink MS holds the follower MF's current and the shunt MH and the current source MC share the load current. The figures below come from the sign-off run ``signoff run signoff/polyphase.toml`` at tt (1.2 V, 27 C), in which the RCPF core is the extracted layout and the other blocks are their schematic netlists. The supply, core, current-source and tail currents, V_cs, vg_pair and the tail product come from the startup bench's operating point. The RCPF common mode and the load drop are taken by the thd bench over the last 16 periods of a full-scale quadrature tone (400 mVppd per port at 10 MHz). The currents of MF, MS, MH, MN5 and its parts and MN10, and the tail drains, come from an operating point of the startup bench's deck of the same run in a scratch copy, not kept in the project.
+The filter is biased from ppf_bias. Its constant-gm core sets the buffers' sinks and current sources, a blend of the core's PTAT current and a Vbe/R current from a substrate pnp sets ntail, and two replicas set vg_buf for the followers and vg_pair for the output pairs' gates. Each buffer is a super source follower, in which the sink MS holds the follower MF's current and the shunt MH and the current source MC share the load current. The figures below come from the sign-off run ``signoff run signoff/polyphase.toml`` at tt (1.2 V, 27 C), in which the RCPF core is the extracted layout and the other blocks are their schematic netlists. The supply, core, current-source and tail currents, V_cs, vg_pair and the tail product come from the startup bench's operating point. The RCPF common mode and the load drop are taken by the thd bench over the last 16 periods of a full-scale quadrature tone (400 mVppd per port at 10 MHz). The currents of MF, MS, MH, MN5 and its parts and MN10, and the tail drains, come from an operating point of the startup bench's deck in a scratch copy, not kept in the project, on the circuit before the power-down hold, except MH's, which is taken from an operating point of this circuit (scratch deck, every block on its schematic). MC's wider gate diode raised MH's share from 55 to 58 uA, and the supply current above, 60 uA higher than before, is this circuit's.
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@ The filter is biased from ppf_bias. Its constant-gm core sets the buffers' sinks
    * - Quantity
      - Value
    * - Supply current
-     - 3013 uA
+     - 3073 uA
    * - Core current (MN1)
      - 12.5 uA
    * - ntail unit current (MN5), PTAT part (MP4) and Vbe/R part (MP15 less MN13)
@@ -23,7 +23,7 @@ The filter is biased from ppf_bias. Its constant-gm core sets the buffers' sinks
    * - Buffer sink MS, each side
      - 190 uA
    * - Buffer shunt MH, each side
-     - 55 uA
+     - 58 uA
    * - Buffer current source MC, each side
      - 248 uA
    * - Output tail current, each side
@@ -195,7 +195,7 @@ At 1.08 V and 125 C the pair's Vgs spreads by 0.11 V between ff and ss (0.308 V 
 3. Crossings
 ============
 
-``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. It was run once on the final circuit, with the RCPF core extracted, and its results are given in the following table. The tail drains come from scratch operating points of the startup deck at each crossing. ff, 125 C, 1.08 V with best-case R and C is the fast_hot corner itself, and the crossings run gives the same figures there as the sign-off run.
+``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. It was run on the circuit before the power-down hold, with the RCPF core extracted, and its results are given in the following table. It was run again on this circuit on 2026-12-23: every row holds, the passband gain reads -0.34 to 1.99 dB, the THD -55.7 dBc at worst, the start-up 0.78 us at worst, and the least margin above a knee 63.4 mV (63.3 mV before). The tail drains come from scratch operating points of the startup deck at each crossing. ff, 125 C, 1.08 V with best-case R and C is the fast_hot corner itself, and the crossings run gives the same figures there as the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +521,7 @@ MZ now takes its gate from pd and carries only leakage in use, against the sink'
 6. Mismatch by block
 ====================
 
-``make mismatch-split`` runs the ac bench on 200 mismatch samples at tt, seeds 1 to 200 as signoff gives a row's samples, and runs each sample six times at its seed: with the kit's mismatch on in every block, in one block alone and in none. The blocks are the two buffers, the RCPF core, the two output stages and the bias, each with every device of its cell. A block's mismatch is switched off by mm_ok=0 on its devices in a copy of the netlist. The kit's library then draws nothing for those devices, and the devices after them would take their draws, so the bench (measure/mismatch_split.py) simulates a copy of the library in which every device draws as it does with every block on. The variant with every block on gives the ac bench's own figures at each of the 200 seeds, and the variant with none gives one figure at every seed. The run was made on 2026-12-23 on this circuit, with the RCPF core extracted and the other blocks on their schematics, and took 12.7 minutes on two cores. The image rejection of the worse output port, at 10 MHz and at its lowest over 7 to 14 MHz, is given in the following table.
+``make mismatch-split`` runs the ac bench on 200 mismatch samples at tt, seeds 1 to 200 as signoff gives a row's samples, and runs each sample six times at its seed: with the kit's mismatch on in every block, in one block alone and in none. The blocks are the two buffers, the RCPF core, the two output stages and the bias, each with every device of its cell. A block's mismatch is switched off by mm_ok=0 on its devices in a copy of the netlist. The kit's library then draws nothing for those devices, and the devices after them would take their draws, so the bench (measure/mismatch_split.py) simulates a copy of the library in which every device draws as it does with every block on. The variant with every block on gives the ac bench's own figures at each of the 200 seeds, and the variant with none gives one figure at every seed. The run was made on 2026-12-23 on this circuit, after the power-down hold was added, with the RCPF core extracted and the other blocks on their schematics. The image rejection of the worse output port, at 10 MHz and at its lowest over 7 to 14 MHz, is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -532,20 +532,20 @@ MZ now takes its gate from pd and carries only leakage in use, against the sink'
      - 7 to 14 MHz, worst (dB)
      - 7 to 14 MHz, median (dB)
    * - Every block
-     - 52.78
-     - 58.65
-     - 42.96
-     - 44.41
+     - 53.81
+     - 58.77
+     - 43.12
+     - 44.39
    * - Buffers
-     - 55.26
-     - 60.29
-     - 44.02
-     - 44.74
+     - 57.87
+     - 60.48
+     - 44.37
+     - 44.77
    * - RCPF core
-     - 53.60
-     - 59.51
-     - 42.91
-     - 44.46
+     - 54.47
+     - 59.09
+     - 43.17
+     - 44.40
    * - Output stages
      - 61.55
      - 61.55
@@ -562,6 +562,8 @@ MZ now takes its gate from pd and carries only leakage in use, against the sink'
      - 44.87
      - 44.87
 
-The RCPF core sets the worst figure, alone over the band and with the buffers close behind at 10 MHz, where the core alone leaves the larger image in 128 of the 200 samples. The output stages and the bias move no printed digit, because each port's rejection is taken through one output stage, whose gain is then the same for both sequences, and the bias feeds both buffers and both output stages alike.
+The RCPF core sets the worst figure, 54.47 dB alone at 10 MHz and 43.17 dB over the band, and the buffers follow at 57.87 dB. The output stages and the bias move no printed digit, because each port's rejection is taken through one output stage, whose gain is then the same for both sequences, and the bias feeds both buffers and both output stages alike. The same target on the circuit before the power-down hold read 52.78 dB with every block on, 55.26 dB for the buffers and 53.60 dB for the core, the review's figures. The buffers gained most: their sink reference MR and MB, which set most of their share there, is now twice as wide and ME and MG four times, so the mismatch of each buffer's currents against the other's is smaller. The core itself did not change, and its figure moved because every device added to the buffers and the bias shifts the kit's draw sequence, so a seed does not draw the same values on the two circuits.
+
+In the core the rppd set the figure. With the mismatch on in the rppd alone the earlier run gave 53.50 dB at 10 MHz, and in the cap_cmim alone 60.77 dB (scratch copies of the same target, not kept). The bars are 3 um wide, so the kit gives them sigma R of 0.17, 0.15 and 0.12 % in stages 1 to 3 against 0.012 to 0.028 % for the units of C. Bars sqrt(2) as wide at the same number of squares would double their area, add about 0.0015 mm2 to the drawn core and lower the core's image by about 1.8 dB by estimate. The aim of 55 dB at 10 MHz of 200 samples is therefore not met (53.81 dB). The change is a redraw of the core, and it is left for the second band's banks, which redraw every stage of the core.
 
 With no block's mismatch on the bench reads 61.55 dB at 10 MHz and 44.87 dB over the band, against 62.03 and 44.89 dB in the run without mismatch. With mm_ok=0 the kit's rppd and rhigh still sit one sigma of each term off their nominal values, as noted in the datasheet (section 7.1). A scratch copy of the library without that offset gave 62.03 and 44.89 dB for the same variant.
