@@ -78,7 +78,7 @@ C {lab_pin.sym} 6580 0 0 0 {name=l34 lab=pg_p}
 C {lab_pin.sym} 6620 -30 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 6620 0 0 0 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7200 0 0 0 {name=MEp l=2u w=33.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 33.2/2: 1.84 x MB, 15 uA into MG, so MC tracks MS; sized with MG for the wake-up slew} 7240 40 0 0 0.2 0.2 {}
+T {W/L 33.2/2: 1.84 x MB, 17 uA into MG at tt, so MC tracks MS; sized with MG for the wake-up slew} 7240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 7220 -30 0 0 {name=l37 lab=pg_p}
 C {lab_pin.sym} 7180 0 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 7220 30 0 0 {name=l39 lab=vss}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 6580 400 0 0 {name=l74 lab=pg_n}
 C {lab_pin.sym} 6620 370 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 6620 400 0 0 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7200 400 0 0 {name=MEn l=2u w=33.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W/L 33.2/2: 1.84 x MB, 15 uA into MG, so MC tracks MS; sized with MG for the wake-up slew} 7240 440 0 0 0.2 0.2 {}
+T {W/L 33.2/2: 1.84 x MB, 17 uA into MG at tt, so MC tracks MS; sized with MG for the wake-up slew} 7240 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 7220 370 0 0 {name=l77 lab=pg_n}
 C {lab_pin.sym} 7180 400 0 0 {name=l78 lab=nbias}
 C {lab_pin.sym} 7220 430 0 0 {name=l79 lab=vss}
