@@ -10,10 +10,13 @@
 .param rsource = 200
 .param cload   = 0.5p
 
-xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n pd ppf_top
+xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n pd band ppf_top
 
 * power-down held low; the powerdown bench alters its PWL
 vpd     pd      0   dc 0
+
+* band 1 (7 to 14 MHz), the specification's band
+vband   band    0   dc 0
 
 * input common mode, half the supply
 ecm     cm      0   vdd     0        0.5

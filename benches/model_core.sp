@@ -7,7 +7,10 @@ wakiq-polyphase model bench: RCPF core alone
 * the drive and load exactly. The sweep is dense enough to place each
 * image notch to well under 0.01 %.
 
-xcore ph0 ph90 ph180 ph270 o0 o90 o180 o270 0 ppf_rcpf
+xcore ph0 ph90 ph180 ph270 o0 o90 o180 o270 0 vdd band ppf_rcpf
+
+* band 1: every bank switched in
+vband    band    0   dc 0
 
 vcm      vdd     cm  dc 0.25
 vdd      vdd     0   dc {vdd}

@@ -10,7 +10,10 @@ wakiq-polyphase rcpf testbench
 .param rsource   = 20
 .param cin_stage = 327f
 
-xdut ph0 ph90 ph180 ph270 o0 o90 o180 o270 0 ppf_rcpf
+xdut ph0 ph90 ph180 ph270 o0 o90 o180 o270 0 vdd band ppf_rcpf
+
+* band 1: every bank switched in
+vband    band    0   dc 0
 
 vdd      vdd     0   dc {vdd}
 vcm      vdd     cm  dc 0.28
