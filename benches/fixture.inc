@@ -15,8 +15,10 @@ xdut vdd 0 in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n pd band p
 * power-down held low; the powerdown bench alters its PWL
 vpd     pd      0   dc 0
 
-* band 1 (7 to 14 MHz), the specification's band
-vband   band    0   dc 0
+* band 1 (7 to 14 MHz) unless the deck sets band_select = 1 after
+* this file, which selects band 2 (14 to 28 MHz)
+.param band_select = 0
+vband   band    0   dc {band_select * vdd}
 
 * input common mode, half the supply
 ecm     cm      0   vdd     0        0.5
