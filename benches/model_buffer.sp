@@ -56,13 +56,13 @@ let out_i = v(ph0) - v(ph180)
 let out_q = v(ph90) - v(ph270)
 wrdata model_buffer_port2.dat out_i out_q
 
-* output resistance, both ports at rest
+* output resistance at 10 and 20 MHz, both ports at rest
 alter vdrive_q acmag=0
 alter itest_0 acmag=0.5
 alter itest_90 acmag=0.5
 alter itest_180 acmag=0.5
 alter itest_270 acmag=0.5
-ac lin 1 10e6 10e6
+ac lin 3 10e6 20e6
 let v_0 = v(ph0)
 let v_90 = v(ph90)
 let v_180 = v(ph180)

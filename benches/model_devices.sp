@@ -4,7 +4,8 @@ wakiq-polyphase model bench: core devices alone
 * ==================================================================
 
 * model_devices.inc holds one fixture for each distinct rppd and
-* capacitor card of the core, written from the netlist. Ends sit at
+* capacitor card of the core, and for each kind of bank plate (its
+* switch and hold) in each band, written from the netlist. Ends sit at
 * the RCPF common mode and the body at ground, as in ppf_top.
 
 .param vcm = {vdd - 0.25}

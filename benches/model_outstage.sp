@@ -5,7 +5,8 @@ wakiq-polyphase model bench: output stages
 
 * Both stages are biased by ppf_bias as in ppf_top and carry the
 * fixture's 0.5 pF loads. Each input pair is driven differentially
-* from ideal sources at the RCPF common mode, one port at a time.
+* from ideal sources at the RCPF common mode, one port at a time, at
+* 10 and 20 MHz, the tones of both bands.
 
 .param cload = 0.5p
 
@@ -32,7 +33,7 @@ set wr_vecnames
 save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(o0) v(o90) v(o180) v(o270) i(vin_0) i(vin_90) i(vin_180) i(vin_270)
 
 * port 1 driven
-ac lin 1 10e6 10e6
+ac lin 3 10e6 20e6
 let out_i = v(out_i_p) - v(out_i_n)
 let out_q = v(out_q_p) - v(out_q_n)
 let in_i = v(o0) - v(o180)
@@ -45,7 +46,7 @@ alter vin_0 acmag=0
 alter vin_180 acmag=0
 alter vin_90 acmag=0.5
 alter vin_270 acmag=0.5
-ac lin 1 10e6 10e6
+ac lin 3 10e6 20e6
 let out_i = v(out_i_p) - v(out_i_n)
 let out_q = v(out_q_p) - v(out_q_n)
 let in_q = v(o90) - v(o270)

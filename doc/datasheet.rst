@@ -378,9 +378,89 @@ The image that each term of the architecture's budget adds at 10 MHz at tt, rela
 8. Model
 ========
 
-The real-number SystemVerilog model (model/) is written as the node equations of the filter. The RCPF carries a separate R and main C for each phase of each stage, the capacitance of every node to ground and between nodes (phase to phase, across stages and to the core's substrate net), 17 nodes in all. Each buffer is a gain, a first-order high-pass corner and an output resistance per phase, and each output stage a gain and an input capacitance per input. The network is integrated by the trapezoidal rule at 0.5 ns. Both ports are driven in turn by a 10 MHz cosine, and each output's phasor is taken by correlation over 10 whole periods after 50 periods of settling. The image rejection is then formed from the four phasors exactly as the superposition code forms it.
+8.1 Equations
+-------------
 
-The model bench fits the model at each corner of the sign-off run from block runs of the same netlists that the other benches simulate. The core's capacitances are read from its extracted netlist, with the values of cap_cmim and of rppd's capacitance to its body taken from AC runs of each device geometry at the corner. Each stage's R is then fitted, one scale for its four phases, so that the model's six image notches (three at each output port) match those of an AC run of the extracted core alone. The buffers' gain, high-pass corner and output resistance and the output stages' gain and input capacitance come from AC runs of those blocks at the corner, biased by ppf_bias. The bench then runs the model in Verilator and in Icarus Verilog and the whole circuit in AC, as the ac bench drives it. The figures of the model bench in |run| are given in the following table, with the block figures that the model takes at each corner. The buffer's output resistance and the output stage's input capacitance at tt also set the source and the load of the rcpf bench and of the nodal analysis (section 7.2).
+The real-number SystemVerilog model (model/) is written as the node equations of the filter. The RCPF carries a separate R for each phase of each stage and a separate capacitor in two halves, the fixed half from the stage's input phase to its output and the bank half from the same input phase to the bank's plate. It also carries the capacitance of every node to ground and between nodes (phase to phase, across stages and to the core's substrate net). The core's 16 nodes, its substrate and the 12 bank plates make 29 nodes. Each buffer is a gain, a first-order high-pass corner and an output resistance per phase, and each output stage a gain and an input capacitance per input. The network is integrated by the trapezoidal rule at 0.5 ns. Both ports are driven in turn by a cosine at the band's tone, and each output's phasor is taken by correlation over whole periods after settling, so that both records last 6 us. The image rejection is then formed from the four phasors exactly as the superposition code forms it.
+
+The band is a parameter of the model. In band 1 each bank is in series with its switch's on resistance Ron to the stage output. Ron adds a real part to the capacitor branch, which fills each notch a little. In band 2 the switch is off and the plate is held to vdd by its hold. The plate's own capacitance to AC ground (the off switch, the hold and the plate's wiring), in series with the bank, is then a shunt from the stage's input phase. It loads the four phases alike, so it moves the poles but not the zeros, and the band-2 zeros are set by R and the fixed half alone ("wakiq-polyphase architecture", section 12.2). The model also carries the hold's resistance and the off switch's leakage from the plate to the output, which is a branch across the fixed half. The leakage resistance is lowest at fast_hot, 0.38 Mohm in stage 1, where the hold pulls the plate up against it and the plate settles 60 mV below vdd (model bench device run, fast_hot).
+
+8.2 Parameters
+--------------
+
+The model bench writes one parameter file for each band at each corner, with the entries in the following table. Each line holds a name, two indices and a value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Indices
+     - Value
+     - Band
+   * - band
+     - 0 0
+     - 1 or 2
+     - both
+   * - step, freq, settle, window
+     - 0 0
+     - integration step (at most 0.5 ns), tone (10 MHz in band 1, 20 MHz in band 2), periods of settling and of correlation (50 and 10 in band 1, 100 and 20 in band 2)
+     - both
+   * - r
+     - stage, phase
+     - the stage's resistor
+     - both
+   * - c
+     - stage, phase
+     - fixed half of the capacitor, with the wiring across it
+     - both
+   * - cb
+     - stage, phase
+     - bank half of the capacitor, 0 for a stage without a bank
+     - both
+   * - ron
+     - stage, phase
+     - the bank switch's on resistance
+     - 1
+   * - roff
+     - stage, phase
+     - the off switch's leakage from the plate to the output
+     - 2
+   * - rhold
+     - stage, phase
+     - the hold's resistance from the plate to vdd
+     - 2
+   * - cg
+     - node, 0
+     - capacitance of a node to ground with the switch and hold in the band's state, on a plate in band 2 the off bank's residual
+     - both
+   * - cc
+     - node, node
+     - capacitance between two nodes
+     - both
+   * - rout
+     - phase, 0
+     - buffer output resistance at the tone
+     - both
+   * - gbuf, fhp
+     - port, 0
+     - buffer gain at the tone and its high-pass corner
+     - both
+   * - cin, gout
+     - phase or port, 0
+     - output stage's input capacitance and gain at the tone
+     - both
+
+Nodes 0 to 15 are the core's levels (4 level + phase), node 16 its substrate and node 17 + 4 (stage - 1) + phase the bank plate of that stage and phase. A file holds only its own band's switch entries.
+
+8.3 Fit at each corner
+----------------------
+
+The model bench fits the model at each corner of the sign-off run from block runs of the same netlists that the other benches simulate. The core's capacitances are read from its netlist, with the values of cap_cmim and of rppd's capacitance to its body taken from AC runs of each device geometry at the corner. Each bank's switch and hold are run together at the corner in the state of each band, with the output at the core's common mode and the plate driven through 1 F, so that the plate sits at the DC level that its devices give it. Their admittances at 10 MHz give Ron, the hold, the leakage and the capacitance of the plate and the output to ground. The model is reciprocal, so it keeps the off switch's conductance from the plate into the output and not the smaller one seen from the output. Each stage's R is then fitted in band 1, one scale for its four phases, so that the model's six image notches (three at each output port) match those of an AC run of the core alone (benches/model_core.sp). Band 2 takes the same R, and its six notches are compared with a band-2 run of the core alone (benches/model_core2.sp). The buffers' gain, high-pass corner and output resistance and the output stages' gain and input capacitance come from AC runs of those blocks at the corner, at 10 and 20 MHz, biased by ppf_bias. The bench then runs the model in Verilator and in Icarus Verilog in both bands, and the whole circuit in AC in each band, as the ac bench drives it and with band at vdd for band 2 (benches/ac2.sp). Band 2 is judged at 20 MHz by the own rows model_agreement2, model_gain2_low and model_gain2_high, which hold the model within 3 dB of the transistors and its passband gain to 0 plus or minus 3 dB. The buffer's output resistance and the output stage's input capacitance at tt also set the source and the load of the rcpf bench and of the nodal analysis (section 7.2).
+
+8.4 Figures
+-----------
+
+The figures of the model bench in |run| are given in the following table, with the block figures that the model takes at each corner. That run was made before the core had its banks, so it holds band 1 alone.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part model
@@ -388,7 +468,99 @@ The model bench fits the model at each corner of the sign-off run from block run
 
 The model agrees with the transistors within 0.06 dB at every corner, against the specification's 3 dB, and Verilator and Icarus Verilog give the same phasors. The largest error is at tt, where 10 MHz lies 2.7 % above the extracted core's middle notch (9.74 MHz) and the rejection is highest and most sensitive to the middle stage's RC product (design review R5). Of its 0.06 dB, 0.03 dB is the trapezoidal rule's frequency warping at 0.5 ns against an exact AC solution of the same parameters, and 0.03 dB lies between that AC solution and the transistors. The model's passband gain reads 0.01 to 0.21 dB above the whole circuit's gain at 10 MHz, the most at fast_hot.
 
-The speed figures compare the model's two records of 6 us each, with the simulator's own start, against the analysis time of one ngspice transient of the whole circuit over one such record, so they favour ngspice by about a factor of 2.
+The model of the banked core in both bands is compared with the transistors in the following table. Its figures come from the model bench at each corner (``signoff sim signoff/polyphase.toml model --corner CORNER --schematic``), on the schematic netlists of every block, the core's included, so the model's R needs no scaling there. Verilator and Icarus Verilog give the same phasors in both bands at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Band 1: image rejection at 10 MHz, model (dB)
+     - 64.92
+     - 46.09
+     - 45.47
+     - 46.04
+     - 46.96
+   * - Band 1: image rejection at 10 MHz, transistors (dB)
+     - 64.86
+     - 46.10
+     - 45.47
+     - 46.05
+     - 46.96
+   * - Band 1: model against transistors (dB)
+     - 0.060
+     - 0.011
+     - 0.00011
+     - 0.0074
+     - 0.00075
+   * - Band 2: image rejection at 20 MHz, model (dB)
+     - 65.20
+     - 46.10
+     - 45.48
+     - 46.05
+     - 46.97
+   * - Band 2: image rejection at 20 MHz, transistors (dB)
+     - 65.36
+     - 46.12
+     - 45.49
+     - 46.05
+     - 46.95
+   * - Band 2: model against transistors (dB)
+     - 0.16
+     - 0.016
+     - 0.012
+     - 0.0012
+     - 0.025
+   * - Band 1: passband gain at 10 MHz, model, transistors (dB)
+     - 1.76, 1.63
+     - 2.11, 2.06
+     - 1.08, 0.94
+     - 2.22, 2.05
+     - 0.72, 0.46
+   * - Band 2: passband gain at 20 MHz, model, transistors (dB)
+     - 1.19, 1.14
+     - 1.53, 1.58
+     - 0.53, 0.51
+     - 1.64, 1.54
+     - 0.15, 0.01
+   * - Band 2: worst notch with band 1's R against the core alone (%)
+     - 0.000049
+     - 0.000030
+     - 0.000032
+     - 0.000084
+     - 0.00025
+   * - Bank Ron, stages 1, 2, 3 (ohm)
+     - 35.5, 78.0, 194
+     - 61.9, 136, 339
+     - 59.8, 131, 328
+     - 21.7, 47.7, 119
+     - 36.0, 79.0, 197
+   * - Off bank's plate to ground, stages 1, 2, 3 (fF)
+     - 56.3, 31.8, 27.4
+     - 55.9, 31.5, 27.0
+     - 57.5, 32.3, 27.0
+     - 55.9, 32.0, 27.7
+     - 55.9, 31.8, 27.2
+   * - Hold, stage 1 (kohm)
+     - 398
+     - 373
+     - 676
+     - 275
+     - 602
+   * - Off switch's leakage, stage 1 (Mohm)
+     - 26.6
+     - 55900
+     - 3.79
+     - 86.7
+     - 0.38
+
+Of band 2's 0.16 dB at tt, 0.156 dB is the trapezoidal rule's frequency warping at 0.5 ns against an exact AC solution of the same parameters, about four times band 1's at twice the tone, and 0.006 dB lies between that AC solution and the transistors. With band 1's R, the model's band-2 notches lie within 0.00025 % of those of the schematic core alone in band 2, so the residual, the hold and the leakage place them as the core does.
+
+The speed figures are band 1's. They compare the model's two records of 6 us each, with the simulator's own start, against the analysis time of one ngspice transient of the whole circuit over one such record, so they favour ngspice by about a factor of 2.
 
 A slip in a buffer or an output stage that is the same on every phase does not move the image rejection of a four-fold symmetric network (design review D5). The model's own gain rows therefore hold its passband gain to 0 plus or minus 3 dB, and the planted fault outstage_loads_long (both output-stage loads drawn 9.95 um long in place of 5.95 um) is entered twice. It fails the passband gain row on transistors (5.01 dB at slow_cold) and the model's gain row (4.76 dB at slow_cold), and signoff reports both caught in |run|.
 
@@ -413,7 +585,7 @@ The core alone is judged by its own sign-off configuration, whose figures are gi
 The following are not covered by this datasheet or by the runs behind it.
 
 - The buffers, the output stages and the bias are not drawn. Their figures come from schematics with the kit's wire loads, and their own rows are met on the schematic only (section 4.4).
-- The model holds each buffer and output stage to one real gain, so it is fitted for the 10 MHz figures and does not follow the gain's slope over the band.
+- The model holds each buffer and output stage to one real gain at each band's tone, so it is fitted for the figures at 10 and 20 MHz and does not follow the gain's slope over either band.
 - The start-up fault (the start-up device left open) fails the start-up row at tt, slow_cold and fast_cold only. At slow_hot and fast_hot the core starts from leakage within the 2 us row (1.31 and 0.73 us), so the fault is not seen at those corners.
 - The IP has no second centre frequency.
 - The supply current in power-down is bounded at tt only. At the hot corners it is leakage, and it is printed only (section 5.2).

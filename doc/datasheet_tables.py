@@ -44,6 +44,19 @@ MODEL_FIGURES = (
     ("buffer_rout_0_ohm",       "Buffer output resistance at 10 MHz, ph0",             "ohm"),
     ("outstage_gain_i_db",      "Output-stage gain at 10 MHz, port 1",                 "dB"),
     ("outstage_cin_0_ff",       "Output-stage input capacitance at 10 MHz, o0",        "fF"),
+    ("irr_model_20m_db",        "Band 2: image rejection at 20 MHz, model in Verilator", "dB"),
+    ("irr_transistor_20m_db",   "Band 2: image rejection at 20 MHz, transistors",      "dB"),
+    ("irr_error_20m_db",        "Band 2: model against transistors",                   "dB"),
+    ("gain2_model_min_db",      "Band 2: model passband gain, lowest",                 "dB"),
+    ("gain2_model_max_db",      "Band 2: model passband gain, highest",                "dB"),
+    ("gain2_transistor_db",     "Band 2: passband gain at 20 MHz, transistors",        "dB"),
+    ("fit2_notch_error_pct",    "Band 2: worst notch with band 1's R against the block", "%"),
+    ("bank_ron_1_ohm",          "Bank switch on resistance, stage 1",                  "ohm"),
+    ("bank_ron_2_ohm",          "Bank switch on resistance, stage 2",                  "ohm"),
+    ("bank_ron_3_ohm",          "Bank switch on resistance, stage 3",                  "ohm"),
+    ("bank_residual_1_ff",      "Off bank's plate to ground, stage 1",                 "fF"),
+    ("bank_residual_2_ff",      "Off bank's plate to ground, stage 2",                 "fF"),
+    ("bank_residual_3_ff",      "Off bank's plate to ground, stage 3",                 "fF"),
 )
 
 POWERDOWN_FIGURES = (

@@ -18,18 +18,24 @@ import datafile
 import model_fit
 import superposition
 from datafile import MeasureError
-from model_fit import PHASES, STAGES, TONE
+from model_fit import BANDS, PHASES, STAGES, TONE
 
 ROOT       = Path(__file__).resolve().parents[1]
 BENCHES    = ROOT / "benches"
 OSDI       = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 SIMULATORS = ("verilator", "icarus")
 
+# Band 2 is band 1 at twice the frequency, so its tone, core sweep and
+# notch grid are doubled. Its record takes twice the periods, so both
+# last 6 us and the buffers' high-pass settles alike.
 STEP       = 0.5e-9
-SETTLE     = 50
-WINDOW     = 10
-CORE_SWEEP = (2e6, 40e6)
-MODEL_GRID = np.geomspace(2e6, 40e6, 521)
+TONES      = {1: TONE, 2: 2 * TONE}
+RECORDS    = {1: (50, 10), 2: (100, 20)}
+CORE_DECKS = {1: "model_core", 2: "model_core2"}
+AC_DECKS   = {1: "ac", 2: "ac2"}
+PASSBANDS  = {1: superposition.BAND, 2: (14e6, 28e6)}
+SWEEPS     = {1: (2e6, 40e6), 2: (4e6, 80e6)}
+GRIDS      = {band: np.geomspace(*SWEEPS[band], 521) for band in BANDS}
 DECK_LIMIT = 600
 
 
@@ -85,28 +91,50 @@ def wrap(context, body, name, parameters=()):
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|no such vector|not found", re.IGNORECASE)
 
 
-def ngspice(context, name, outputs):
-    for output in outputs:
-        (context.folder / output).unlink(missing_ok=True)
-    log = context.folder / f"{name}.log"
-    with open(log, "w") as stream:
+class Deck:
+
+    def __init__(self, context, name, outputs):
+        for output in outputs:
+            (context.folder / output).unlink(missing_ok=True)
+        self.folder = context.folder
+        self.name = name
+        self.outputs = outputs
+        self.log = context.folder / f"{name}.log"
+        self.stream = open(self.log, "w")
         try:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=context.folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=DECK_LIMIT)
+            self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=context.folder,
+                                            stdout=self.stream, stderr=subprocess.STDOUT)
         except FileNotFoundError:
+            self.stream.close()
             raise MeasureError("ngspice is not installed") from None
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.stream.close()
+
+    def finish(self):
+        try:
+            returncode = self.process.wait(timeout=DECK_LIMIT)
         except subprocess.TimeoutExpired:
-            raise MeasureError(f"{name}.sp ran longer than {DECK_LIMIT} s (see {log})") from None
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise MeasureError(f"{name}.sp: ngspice exited with {done.returncode} (see {log})")
-    failed = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if failed:
-        raise MeasureError(f"{name}.sp: ngspice reported '{failed[0]}' (see {log})")
-    for output in outputs:
-        if not (context.folder / output).is_file():
-            raise MeasureError(f"{name}.sp wrote no {output} (see {log})")
-    return text
+            raise MeasureError(f"{self.name}.sp ran longer than {DECK_LIMIT} s (see {self.log})") from None
+        finally:
+            self.stop()
+        text = self.log.read_text(errors="replace")
+        if returncode != 0:
+            raise MeasureError(f"{self.name}.sp: ngspice exited with {returncode} (see {self.log})")
+        failed = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+        if failed:
+            raise MeasureError(f"{self.name}.sp: ngspice reported '{failed[0]}' (see {self.log})")
+        for output in self.outputs:
+            if not (self.folder / output).is_file():
+                raise MeasureError(f"{self.name}.sp wrote no {output} (see {self.log})")
+        return text
+
+
+def ngspice(context, name, outputs):
+    return Deck(context, name, outputs).finish()
 
 
 def read_ascii_raw(path):
@@ -161,11 +189,46 @@ def device_fixtures(keys):
     return lines
 
 
+def rail_level(rail, band):
+    if rail == "vss":
+        return "0"
+    if rail == "vdd":
+        return "{vdd}"
+    low = (rail == "band") == (band == 1)
+    return "0" if low else "{vdd}"
+
+
+# One fixture for each kind of bank plate, band and driven end: the
+# plate's switch and hold as the core joins them, the output at the
+# core's common mode, and the rails at the band's levels. The plate is
+# driven through 1 F, so its DC level is the one its devices give it
+# (near vdd in band 2, where the hold pulls against the off switch).
+def bank_fixtures(kinds):
+    lines = []
+    for number, kind in enumerate(kinds):
+        for band in BANDS:
+            for end in ("plate", "output"):
+                tag = f"b{number}_{band}_{end}"
+                drive = {"plate": 0, "output": 0}
+                drive[end] = 1
+                lines += [f"v{tag}_plate {tag}_drive 0 dc 0 ac {drive['plate']}",
+                          f"c{tag}_plate {tag}_drive {tag}_plate 1",
+                          f"v{tag}_output {tag}_output 0 dc {{vcm}} ac {drive['output']}"]
+                for rail in ("vdd", "band", "complement"):
+                    lines.append(f"v{tag}_{rail} {tag}_{rail} 0 dc {rail_level(rail, band)}")
+                for device, (model, parameters, classes) in enumerate(kind):
+                    nets = ["0" if name == "vss" else f"{tag}_{name}" for name in classes]
+                    text = " ".join(f"{key}={value}" for key, value in parameters)
+                    lines.append(f"x{tag}_{device} {' '.join(nets)} {model} {text}")
+    return lines
+
+
 # Each rppd geometry is run twice, one end driven at a time: the
 # quiet end's current gives R and the body's current the driven end's
 # capacitance. A capacitor's quiet plate current gives its value.
-def simulate_devices(context, keys):
-    (context.folder / "model_devices.inc").write_text("\n".join(device_fixtures(keys)) + "\n")
+def simulate_devices(context, keys, kinds):
+    lines = device_fixtures(keys) + bank_fixtures(kinds)
+    (context.folder / "model_devices.inc").write_text("\n".join(lines) + "\n")
     wrap(context, "model_devices.sp", "model_devices")
     ngspice(context, "model_devices", ["model_devices.raw"])
     vectors = read_ascii_raw(context.folder / "model_devices.raw")
@@ -187,27 +250,46 @@ def simulate_devices(context, keys):
             if not value > 0:
                 raise MeasureError(f"{key[0]} {dict(key[1])}: device run gives C {value}")
             values[key] = {"c": value}
-    return values
+
+    return values, bank_admittances(vectors, kinds)
+
+
+# Admittances of each plate kind in each band, as reduce_core takes
+# them: the driven end's source delivers kk or oo, and the held
+# output's source takes ko.
+def bank_admittances(vectors, kinds):
+    banks = {}
+    for number, kind in enumerate(kinds):
+        banks[kind] = {}
+        for band in BANDS:
+            tag = f"vb{number}_{band}"
+            banks[kind][band] = {"kk": -branch_current(vectors, f"{tag}_plate_plate"),
+                                 "ko": branch_current(vectors, f"{tag}_plate_output"),
+                                 "oo": -branch_current(vectors, f"{tag}_output_output")}
+    return banks
 
 
 def reduce_core(context):
     core = model_fit.read_subcircuit(context.netlist, "ppf_rcpf")
     keys = model_fit.device_keys(core)
-    devices = simulate_devices(context, keys)
-    reduction = model_fit.reduce_core(core, devices)
-    counts = ", ".join(f"{count} {name.replace('_', ' ')}" for name, count in reduction.counts.items())
-    note(f"core reduced from {counts}; substrate net {reduction.substrate or 'none'}")
-    return reduction, devices
+    kinds = model_fit.core_topology(core).kinds()
+    devices, banks = simulate_devices(context, keys, kinds)
+    reductions = {band: model_fit.reduce_core(core, devices, band=band, banks=banks, tone=TONES[band])
+                  for band in BANDS}
+    counts = ", ".join(f"{count} {name.replace('_', ' ')}" for name, count in reductions[1].counts.items())
+    note(f"core reduced from {counts}; substrate net {reductions[1].substrate or 'none'}")
+    return reductions
 
 
 # ------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------
 
-def core_block(context):
-    wrap(context, "model_core.sp", "model_core")
-    ngspice(context, "model_core", ["model_core_port1.dat", "model_core_port2.dat"])
-    return model_fit.read_pair(context.folder, "model_core", sweep=CORE_SWEEP)
+def core_block(context, band):
+    name = CORE_DECKS[band]
+    wrap(context, f"{name}.sp", name)
+    ngspice(context, name, [f"{name}_port1.dat", f"{name}_port2.dat"])
+    return model_fit.read_pair(context.folder, name, sweep=SWEEPS[band])
 
 
 def corner_frequency(frequency, magnitude, where):
@@ -228,31 +310,44 @@ def real_gain(value, where):
     return math.copysign(abs(value), value.real)
 
 
-# The buffer's open-circuit output at the tone is gbuf times the model's
-# first-order high-pass there, so the model's magnitude at 10 MHz is
-# the block's.
+def row_at(scale, frequency, where):
+    found = np.nonzero(np.isclose(scale, frequency, rtol=1e-6, atol=0))[0]
+    if len(found) != 1:
+        raise MeasureError(f"{where}: no single row at {frequency / 1e6:.4g} MHz")
+    return int(found[0])
+
+
+# The buffer's open-circuit output at each band's tone is gbuf times
+# the model's first-order high-pass there, so the model's magnitude at
+# the tone is the block's.
 def buffer_block(context):
     wrap(context, "model_buffer.sp", "model_buffer")
     outputs = ["model_buffer_port1.dat", "model_buffer_port2.dat", "model_buffer_rout.dat"]
     ngspice(context, "model_buffer", outputs)
 
-    gain, corner = np.zeros(2), np.zeros(2)
+    gain = {band: np.zeros(2) for band in BANDS}
+    corner = np.zeros(2)
     for port, column in enumerate(("out_i", "out_q")):
         table = datafile.read_table(context.folder / outputs[port], min_rows=2)
         frequency = datafile.increasing_scale(table, "frequency")
         response = table.complex(column)
         corner[port] = corner_frequency(frequency, np.abs(response), table.path)
-        at_tone = datafile.interpolate_at(table.path, frequency, response, TONE, "frequency", logarithmic=True)
-        high_pass = 1j * TONE / (1j * TONE + corner[port])
-        gain[port] = real_gain(at_tone / high_pass, table.path)
+        for band, tone in TONES.items():
+            at_tone = datafile.interpolate_at(table.path, frequency, response, tone, "frequency", logarithmic=True)
+            high_pass = 1j * tone / (1j * tone + corner[port])
+            gain[band][port] = real_gain(at_tone / high_pass, table.path)
 
     table = datafile.read_table(context.folder / outputs[2], min_rows=1)
-    rout = np.zeros(PHASES)
-    for phase in range(PHASES):
-        current = 0.5 * (1 if phase < 2 else -1)
-        rout[phase] = (table.complex(f"v_{90 * phase}")[0] / current).real
-        if not rout[phase] > 0:
-            raise MeasureError(f"{table.path}: buffer output resistance at phase {90 * phase} is {rout[phase]:.4g} ohm")
+    frequency = datafile.increasing_scale(table, "frequency")
+    rout = {band: np.zeros(PHASES) for band in BANDS}
+    for band, tone in TONES.items():
+        row = row_at(frequency, tone, table.path)
+        for phase in range(PHASES):
+            current = 0.5 * (1 if phase < 2 else -1)
+            rout[band][phase] = (table.complex(f"v_{90 * phase}")[row] / current).real
+            if not rout[band][phase] > 0:
+                raise MeasureError(f"{table.path}: buffer output resistance at phase {90 * phase} "
+                                   f"is {rout[band][phase]:.4g} ohm at {tone / 1e6:.4g} MHz")
     return gain, corner, rout
 
 
@@ -261,26 +356,34 @@ def outstage_block(context):
     outputs = ["model_outstage_port1.dat", "model_outstage_port2.dat"]
     ngspice(context, "model_outstage", outputs)
 
-    omega = 2 * math.pi * TONE
-    gain, cin = np.zeros(2), np.zeros(PHASES)
+    gain = {band: np.zeros(2) for band in BANDS}
+    cin = {band: np.zeros(PHASES) for band in BANDS}
     for port, (output, drive) in enumerate((("out_i", "in_i"), ("out_q", "in_q"))):
         table = datafile.read_table(context.folder / outputs[port], min_rows=1)
-        gain[port] = real_gain(table.complex(output)[0] / table.complex(drive)[0], table.path)
-        for phase in (port, port + 2):
-            cin[phase] = table.complex(f"y_{90 * phase}")[0].imag / omega
-            if not cin[phase] > 0:
-                raise MeasureError(f"{table.path}: output-stage input capacitance at phase {90 * phase} is {cin[phase]:.4g} F")
+        frequency = datafile.increasing_scale(table, "frequency")
+        for band, tone in TONES.items():
+            row = row_at(frequency, tone, table.path)
+            gain[band][port] = real_gain(table.complex(output)[row] / table.complex(drive)[row], table.path)
+            for phase in (port, port + 2):
+                cin[band][phase] = table.complex(f"y_{90 * phase}")[row].imag / (2 * math.pi * tone)
+                if not cin[band][phase] > 0:
+                    raise MeasureError(f"{table.path}: output-stage input capacitance at phase {90 * phase} "
+                                       f"is {cin[band][phase]:.4g} F at {tone / 1e6:.4g} MHz")
     return gain, cin
 
 
-# The whole circuit as the ac bench drives it, measured by the
-# superposition code itself.
-def whole_circuit(context):
-    wrap(context, "ac.sp", "model_ac")
-    ngspice(context, "model_ac", ["ac_port1.dat", "ac_port2.dat"])
+# The whole circuit as the ac bench drives it in each band, measured by
+# the superposition code itself at the band's tone. Both decks write
+# ac_port1.dat and ac_port2.dat, so each pair is renamed once read.
+def whole_circuit(context, band):
+    name = f"model_{AC_DECKS[band]}"
+    wrap(context, f"{AC_DECKS[band]}.sp", name)
+    ngspice(context, name, ["ac_port1.dat", "ac_port2.dat"])
     frequency, t11, t21, t12, t22 = superposition.read_ac_pair(context.folder, sweep=superposition.SWEEP)
-    result = superposition.analyse(frequency, t11, t21, t12, t22)
-    spot = superposition.resample(frequency, np.array([TONE]), t11, t21, t12, t22)
+    for port in (1, 2):
+        (context.folder / f"ac_port{port}.dat").replace(context.folder / f"{name}_port{port}.dat")
+    result = superposition.analyse(frequency, t11, t21, t12, t22, band=PASSBANDS[band], spot=TONES[band])
+    spot = superposition.resample(frequency, np.array([TONES[band]]), t11, t21, t12, t22)
     wanted, _ = superposition.sequences(*spot)
     gains = [float(superposition.gain_db(wanted[port])[0]) for port in (0, 1)]
     return result["irr_10m_db"], min(gains), max(gains)
@@ -289,11 +392,15 @@ def whole_circuit(context):
 ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 
 
-def transistor_transient(context, network):
+def start_transient(context, network):
     stop = (network.settle + network.window) / network.freq
     parameters = [("tran_step", network.step), ("tran_stop", stop), ("tran_freq", network.freq)]
     wrap(context, "model_tran.sp", "model_tran", parameters)
-    text = ngspice(context, "model_tran", [])
+    return Deck(context, "model_tran", [])
+
+
+def transient_seconds(deck):
+    text = deck.finish()
     found = ANALYSIS_TIME.findall(text)
     peak = re.findall(r"out_i_peak\s*=\s*([0-9.eE+-]+)", text)
     if not found:
@@ -321,11 +428,18 @@ def load_runner():
     return module
 
 
-def run_model(runner, simulator, parameters, folder):
+def build_model(runner, simulator, folder):
     build = folder / f"model_{simulator}"
     build.mkdir(exist_ok=True)
     try:
         runner.build(simulator, build)
+    except Exception as error:
+        raise MeasureError(f"{simulator} model build failed: {error}") from None
+    return build
+
+
+def run_model(runner, simulator, parameters, build):
+    try:
         phasors, seconds = runner.run(simulator, parameters, build)
     except Exception as error:
         raise MeasureError(f"{simulator} model run failed: {error}") from None
@@ -344,80 +458,149 @@ def run_model(runner, simulator, parameters, folder):
 # Bench
 # ------------------------------------------------------------------
 
+# Band 1's figures keep their names; band 2's carry a 2 or 20m
+BAND_NAMES = {
+    1: {"irr_transistor": "irr_transistor_db", "gain_transistor": "gain_transistor_db",
+        "gain_transistor_max": "gain_transistor_max_db", "irr_python": "irr_python_db",
+        "fit": "fit_notch_error_pct", "irr_model": "irr_model_db", "irr_icarus": "irr_model_icarus_db",
+        "irr_error": "irr_error_db", "gain_min": "gain_model_min_db", "gain_max": "gain_model_max_db",
+        "ac_difference": "model_ac_difference_db", "verilator": "model_verilator_s",
+        "icarus": "model_icarus_s", "buffer": "buffer", "outstage": "outstage"},
+    2: {"irr_transistor": "irr_transistor_20m_db", "gain_transistor": "gain2_transistor_db",
+        "gain_transistor_max": "gain2_transistor_max_db", "irr_python": "irr_python_20m_db",
+        "fit": "fit2_notch_error_pct", "irr_model": "irr_model_20m_db", "irr_icarus": "irr_model_icarus_20m_db",
+        "irr_error": "irr_error_20m_db", "gain_min": "gain2_model_min_db", "gain_max": "gain2_model_max_db",
+        "ac_difference": "model2_ac_difference_db", "verilator": "model2_verilator_s",
+        "icarus": "model2_icarus_s", "buffer": "buffer2", "outstage": "outstage2"},
+}
+
+
+def stage_means(table):
+    return [float(np.mean(table[stage])) for stage in range(STAGES)]
+
+
+def bank_figures(networks):
+    band1, band2 = networks[1], networks[2]
+    if not np.any(band1.cb):
+        return []
+    residual = np.array([[band2.cg[model_fit.bank_node(stage, phase)] for phase in range(PHASES)]
+                         for stage in range(1, STAGES + 1)])
+    figures = []
+    for stage, (bank, ron, residue, hold, leak) in enumerate(zip(
+            stage_means(band1.cb), stage_means(band1.ron), stage_means(residual),
+            stage_means(band2.rhold), stage_means(band2.roff)), start=1):
+        figures += [(f"bank_cap_{stage}_pf", bank * 1e12), (f"bank_ron_{stage}_ohm", ron),
+                    (f"bank_residual_{stage}_ff", residue * 1e15), (f"bank_hold_{stage}_kohm", hold / 1e3),
+                    (f"bank_leak_{stage}_mohm", leak / 1e6)]
+    return figures
+
+
+def block_figures(band, gbuf, fhp, rout, gout, cin):
+    names = BAND_NAMES[band]
+    figures = [(f"{names['buffer']}_gain_{port}_db", 20 * math.log10(abs(gbuf[index])))
+               for index, port in enumerate("iq")]
+    if band == 1:
+        figures += [(f"buffer_hp_{port}_mhz", fhp[index] / 1e6) for index, port in enumerate("iq")]
+    figures += [(f"{names['buffer']}_rout_{90 * phase}_ohm", rout[phase]) for phase in range(PHASES)]
+    figures += [(f"{names['outstage']}_gain_{port}_db", 20 * math.log10(abs(gout[index])))
+                for index, port in enumerate("iq")]
+    figures += [(f"{names['outstage']}_cin_{90 * phase}_ff", cin[phase] * 1e15) for phase in range(PHASES)]
+    return figures
+
+
 def measure(argv):
     parser = datafile.ArgumentParser(prog="model_bench.py")
     parser.parse_args(argv)
     context = Context()
     write_spiceinit(context.folder)
 
-    # core: reduction, block response and R fit
-    reduction, _ = reduce_core(context)
-    frequency, t11, t21, t12, t22 = core_block(context)
-    target = model_fit.block_notches(frequency, t11, t21, t12, t22)
-    scales, _, start_error = model_fit.fit_stage_scales(reduction.network, target, MODEL_GRID)
-    note("block notches " + " ".join(f"{value / 1e6:.5f}" for value in target) + " MHz")
+    # core: reduction and block notches in both bands; each stage's R is
+    # fitted in band 1 and band 2 takes the same R
+    reductions = reduce_core(context)
+    targets = {}
+    for band in BANDS:
+        frequency, t11, t21, t12, t22 = core_block(context, band)
+        targets[band] = model_fit.block_notches(frequency, t11, t21, t12, t22)
+        note(f"band {band} block notches " + " ".join(f"{value / 1e6:.5f}" for value in targets[band]) + " MHz")
+    scales, _, start_error = model_fit.fit_stage_scales(reductions[1].network, targets[1], GRIDS[1])
 
-    # buffers and output stages
+    # buffers and output stages at both tones
     gbuf, fhp, rout = buffer_block(context)
     gout, cin = outstage_block(context)
 
-    # parameter file, then the notches and AC of what it holds
-    network = reduction.network.scaled(scales)
-    network.rout, network.gbuf, network.fhp = rout, gbuf, fhp
-    network.cin, network.gout = cin, gout
-    network.step, network.freq, network.settle, network.window = STEP, TONE, SETTLE, WINDOW
-    parameters = context.folder / "model.params"
-    model_fit.write_parameters(parameters, network)
-    network = model_fit.read_parameters(parameters)
-    fit_error = 100 * float(np.max(np.abs(model_fit.network_notches(network, MODEL_GRID) / target - 1)))
-    python = model_fit.figures_at_tone(*[value[0] for value in model_fit.model_response(network, [TONE])])
+    # a parameter file a band, then the notches and AC of what each holds
+    networks, files, fit_error, python = {}, {}, {}, {}
+    for band in BANDS:
+        network = reductions[band].network.scaled(scales)
+        network.rout, network.gbuf, network.fhp = rout[band], gbuf[band], fhp
+        network.cin, network.gout = cin[band], gout[band]
+        network.step, network.freq = STEP, TONES[band]
+        network.settle, network.window = RECORDS[band]
+        files[band] = context.folder / ("model.params" if band == 1 else f"model{band}.params")
+        model_fit.write_parameters(files[band], network)
+        networks[band] = model_fit.read_parameters(files[band])
+        notches = model_fit.network_notches(networks[band], GRIDS[band])
+        fit_error[band] = 100 * float(np.max(np.abs(notches / targets[band] - 1)))
+        response = model_fit.model_response(networks[band], [TONES[band]])
+        python[band] = model_fit.figures_at_tone(*[value[0] for value in response])
 
-    irr_transistor, gain_transistor_min, gain_transistor_max = whole_circuit(context)
-
-    figures = [("irr_transistor_db", irr_transistor),
-               ("gain_transistor_db", gain_transistor_min),
-               ("gain_transistor_max_db", gain_transistor_max),
-               ("irr_python_db", python["irr_db"]),
-               ("fit_notch_error_pct", fit_error),
-               ("fit_start_error_pct", start_error)]
+    figures = [("fit_start_error_pct", start_error)]
     figures += [(f"r_scale_{stage + 1}", scales[stage]) for stage in range(STAGES)]
-    figures += [(f"buffer_gain_{port}_db", 20 * math.log10(abs(gbuf[index]))) for index, port in enumerate("iq")]
-    figures += [(f"buffer_hp_{port}_mhz", fhp[index] / 1e6) for index, port in enumerate("iq")]
-    figures += [(f"buffer_rout_{90 * phase}_ohm", rout[phase]) for phase in range(PHASES)]
-    figures += [(f"outstage_gain_{port}_db", 20 * math.log10(abs(gout[index]))) for index, port in enumerate("iq")]
-    figures += [(f"outstage_cin_{90 * phase}_ff", cin[phase] * 1e15) for phase in range(PHASES)]
+    figures += bank_figures(networks)
+    transistors = {}
+    for band in BANDS:
+        names = BAND_NAMES[band]
+        transistors[band] = whole_circuit(context, band)
+        figures += [(names["irr_transistor"], transistors[band][0]),
+                    (names["gain_transistor"], transistors[band][1]),
+                    (names["gain_transistor_max"], transistors[band][2]),
+                    (names["irr_python"], python[band]["irr_db"]),
+                    (names["fit"], fit_error[band])]
+        figures += block_figures(band, gbuf[band], fhp, rout[band], gout[band], cin[band])
     datafile.print_figures(figures)
 
-    # the model in both simulators
+    # The model in both simulators, each built once. Band 1's transient
+    # on transistors, for the speed figures, runs beside them, since
+    # they use no ngspice.
     runner = load_runner()
-    results, seconds = {}, {}
-    for simulator in SIMULATORS:
-        phasors, seconds[simulator] = run_model(runner, simulator, parameters, context.folder)
-        results[simulator] = model_fit.figures_at_tone(*phasors)
-    verilator, icarus = results["verilator"], results["icarus"]
+    transient = start_transient(context, networks[1])
+    results, seconds = {band: {} for band in BANDS}, {band: {} for band in BANDS}
+    try:
+        for simulator in SIMULATORS:
+            build = build_model(runner, simulator, context.folder)
+            for band in BANDS:
+                phasors, seconds[band][simulator] = run_model(runner, simulator, files[band], build)
+                results[band][simulator] = model_fit.figures_at_tone(*phasors)
+    except BaseException:
+        transient.stop()
+        raise
 
     keys = ("irr_port1_db", "irr_port2_db", "gain_port1_db", "gain_port2_db")
-    simulators = max(abs(verilator[key] - icarus[key]) for key in keys)
-    against_python = max(abs(results[simulator][key] - python[key]) for simulator in SIMULATORS for key in keys)
-    error = max(abs(results[simulator]["irr_db"] - irr_transistor) for simulator in SIMULATORS)
-    datafile.print_figures([
-        ("irr_model_db", verilator["irr_db"]),
-        ("irr_model_icarus_db", icarus["irr_db"]),
-        ("sim_difference_db", simulators),
-        ("irr_error_db", error),
-        ("gain_model_min_db", verilator["gain_min_db"]),
-        ("gain_model_max_db", verilator["gain_max_db"]),
-        ("model_ac_difference_db", against_python),
-        ("model_verilator_s", seconds["verilator"]),
-        ("model_icarus_s", seconds["icarus"]),
-    ])
+    simulators = max(abs(results[band]["verilator"][key] - results[band]["icarus"][key])
+                     for band in BANDS for key in keys)
+    figures = [("sim_difference_db", simulators)]
+    for band in BANDS:
+        names = BAND_NAMES[band]
+        verilator, icarus = results[band]["verilator"], results[band]["icarus"]
+        against_python = max(abs(results[band][simulator][key] - python[band][key])
+                             for simulator in SIMULATORS for key in keys)
+        error = max(abs(results[band][simulator]["irr_db"] - transistors[band][0]) for simulator in SIMULATORS)
+        figures += [(names["irr_model"], verilator["irr_db"]),
+                    (names["irr_icarus"], icarus["irr_db"]),
+                    (names["irr_error"], error),
+                    (names["gain_min"], verilator["gain_min_db"]),
+                    (names["gain_max"], verilator["gain_max_db"]),
+                    (names["ac_difference"], against_python),
+                    (names["verilator"], seconds[band]["verilator"]),
+                    (names["icarus"], seconds[band]["icarus"])]
+    datafile.print_figures(figures)
 
-    # wall time against the transistors
-    transistor_seconds = transistor_transient(context, network)
+    # analysis time against the transistors, band 1
+    transistor_seconds = transient_seconds(transient)
     datafile.print_figures([
         ("ngspice_tran_s", transistor_seconds),
-        ("model_speedup_verilator", transistor_seconds / seconds["verilator"]),
-        ("model_speedup_icarus", transistor_seconds / seconds["icarus"]),
+        ("model_speedup_verilator", transistor_seconds / seconds[1]["verilator"]),
+        ("model_speedup_icarus", transistor_seconds / seconds[1]["icarus"]),
     ])
     return 0
 

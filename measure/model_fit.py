@@ -15,10 +15,12 @@ from superposition import sequences
 
 PHASES     = 4
 STAGES     = 3
-NODES      = 17
 SUBSTRATE  = 16
+BANK       = 17
+NODES      = 29
 TONE       = 10e6
 NOTCHES    = 3
+BANDS      = (1, 2)
 
 # Nets joined by less than this are one net, and resistors above the
 # second limit are the extractor's floating-node ties, so open.
@@ -27,10 +29,15 @@ OPEN_OHM   = 1e12
 
 RESISTORS  = ("rppd",)
 CAPACITORS = ("cap_cmim", "cparasitic")
+MOSFETS    = ("sg13_lv_pmos", "sg13_lv_nmos")
 
 
 def node(level, phase):
     return PHASES * level + phase
+
+
+def bank_node(stage, phase):
+    return BANK + PHASES * (stage - 1) + phase
 
 
 def main_cap_nodes(stage, phase):
@@ -41,11 +48,19 @@ def main_cap_nodes(stage, phase):
 # Model network and its parameter file
 # ------------------------------------------------------------------
 
+# Nodes 0 to 15 are the core's levels, 16 its substrate and 17 to 28
+# the bank plates, one a stage and phase. A stage with cb at zero has
+# no bank, and its plate node stays unused.
 class Network:
 
     def __init__(self):
+        self.band = 1
         self.r = np.zeros((STAGES, PHASES))
         self.c = np.zeros((STAGES, PHASES))
+        self.cb = np.zeros((STAGES, PHASES))
+        self.ron = np.zeros((STAGES, PHASES))
+        self.roff = np.zeros((STAGES, PHASES))
+        self.rhold = np.zeros((STAGES, PHASES))
         self.cg = np.zeros(NODES)
         self.cc = {}
         self.rout = np.zeros(PHASES)
@@ -61,7 +76,11 @@ class Network:
     def copy(self):
         other = Network()
         for name, value in vars(self).items():
-            setattr(other, name, dict(value) if isinstance(value, dict) else np.copy(value))
+            if isinstance(value, dict):
+                value = dict(value)
+            elif isinstance(value, np.ndarray):
+                value = np.copy(value)
+            setattr(other, name, value)
         return other
 
     def scaled(self, scales):
@@ -76,26 +95,41 @@ class Network:
         self.cc[key] = self.cc.get(key, 0.0) + value
 
 
-SINGLE = ("step", "freq", "settle", "window")
+SINGLE = ("band", "step", "freq", "settle", "window")
 TABLES = {
-    "r":    ("r", (STAGES, PHASES), 1),
-    "c":    ("c", (STAGES, PHASES), 1),
-    "rout": ("rout", (PHASES,), 0),
-    "gbuf": ("gbuf", (2,), 0),
-    "fhp":  ("fhp", (2,), 0),
-    "cin":  ("cin", (PHASES,), 0),
-    "gout": ("gout", (2,), 0),
+    "r":     ("r", (STAGES, PHASES), 1),
+    "c":     ("c", (STAGES, PHASES), 1),
+    "cb":    ("cb", (STAGES, PHASES), 1),
+    "ron":   ("ron", (STAGES, PHASES), 1),
+    "roff":  ("roff", (STAGES, PHASES), 1),
+    "rhold": ("rhold", (STAGES, PHASES), 1),
+    "rout":  ("rout", (PHASES,), 0),
+    "gbuf":  ("gbuf", (2,), 0),
+    "fhp":   ("fhp", (2,), 0),
+    "cin":   ("cin", (PHASES,), 0),
+    "gout":  ("gout", (2,), 0),
 }
+
+# The switch conducts in band 1, the hold and the off switch's leakage
+# in band 2. A file holds only its own band's entries.
+SWITCHED = {1: ("ron",), 2: ("roff", "rhold")}
+
+
+def band_of(value, where):
+    if value not in BANDS:
+        raise MeasureError(f"{where}: band {value} is neither 1 nor 2")
+    return int(value)
 
 
 def parameter_lines(network):
-    lines = [f"{name} 0 0 {float(getattr(network, name)):.12e}" for name in SINGLE]
-    for stage in range(1, STAGES + 1):
-        for phase in range(PHASES):
-            lines.append(f"r {stage} {phase} {network.r[stage - 1, phase]:.12e}")
-    for stage in range(1, STAGES + 1):
-        for phase in range(PHASES):
-            lines.append(f"c {stage} {phase} {network.c[stage - 1, phase]:.12e}")
+    band = band_of(network.band, "network")
+    lines = [f"band 0 0 {band:.12e}"]
+    lines += [f"{name} 0 0 {float(getattr(network, name)):.12e}" for name in SINGLE[1:]]
+    for name in ("r", "c", "cb") + SWITCHED[band]:
+        table = getattr(network, name)
+        for stage in range(1, STAGES + 1):
+            for phase in range(PHASES):
+                lines.append(f"{name} {stage} {phase} {table[stage - 1, phase]:.12e}")
     for index in range(NODES):
         if network.cg[index] != 0:
             lines.append(f"cg {index} 0 {network.cg[index]:.12e}")
@@ -140,6 +174,8 @@ def read_parameters(path):
         if name in SINGLE:
             if i or j:
                 raise MeasureError(f"{path}: line {number}: {name} takes indices 0 0")
+            if name == "band":
+                value = band_of(value, f"{path}: line {number}")
             setattr(network, name, value)
         elif name == "cg":
             if not (0 <= i < NODES and j == 0):
@@ -147,7 +183,7 @@ def read_parameters(path):
             network.cg[i] = value
         elif name == "cc":
             if not (0 <= i < j < NODES):
-                raise MeasureError(f"{path}: line {number}: cc needs nodes a < b within 0 to 16")
+                raise MeasureError(f"{path}: line {number}: cc needs nodes a < b within 0 to {NODES - 1}")
             network.cc[(i, j)] = value
         elif name in TABLES:
             attribute, shape, offset = TABLES[name]
@@ -164,15 +200,37 @@ def read_parameters(path):
             raise MeasureError(f"{path}: line {number}: unknown name {name}")
 
     missing = [name for name in SINGLE if (name, 0, 0) not in seen]
+    if missing:
+        raise MeasureError(f"{path}: missing entries: {', '.join(missing)}")
+    band = network.band
+    others = [name for switched in SWITCHED.values() for name in switched if name not in SWITCHED[band]]
     for name, (_, shape, offset) in TABLES.items():
         if len(shape) == 2:
             keys = [(name, i + offset, j) for i in range(shape[0]) for j in range(shape[1])]
         else:
             keys = [(name, i, 0) for i in range(shape[0])]
+        if name in others:
+            if any(key in seen for key in keys):
+                raise MeasureError(f"{path}: {name} is no entry of band {band}")
+            continue
         missing += [" ".join(map(str, key)) for key in keys if key not in seen]
     if missing:
         raise MeasureError(f"{path}: missing entries: {', '.join(missing[:6])}")
+    check_banks(network, path)
     return network
+
+
+def check_banks(network, where):
+    for stage in range(STAGES):
+        for phase in range(PHASES):
+            if network.cb[stage, phase] < 0:
+                raise MeasureError(f"{where}: stage {stage + 1} phase {90 * phase}: negative bank capacitance")
+            if network.cb[stage, phase] == 0:
+                continue
+            for name in SWITCHED[network.band]:
+                if not getattr(network, name)[stage, phase] > 0:
+                    raise MeasureError(f"{where}: stage {stage + 1} phase {90 * phase} has a bank "
+                                       f"but {name} is not positive")
 
 
 # ------------------------------------------------------------------
@@ -189,10 +247,25 @@ def matrices(network, ports):
         matrix[a, b] -= value
         matrix[b, a] -= value
 
+    band = band_of(network.band, "network")
     for stage in range(1, STAGES + 1):
         for phase in range(PHASES):
-            branch(conductance, node(stage - 1, phase), node(stage, phase), 1 / network.r[stage - 1, phase])
-            branch(capacitance, *main_cap_nodes(stage, phase), network.c[stage - 1, phase])
+            index = (stage - 1, phase)
+            source, output = main_cap_nodes(stage, phase)
+            branch(conductance, node(stage - 1, phase), output, 1 / network.r[index])
+            branch(capacitance, source, output, network.c[index])
+            if network.cb[index] == 0:
+                continue
+
+            # bank: in series with the on switch in band 1; in band 2 its
+            # plate is held to vdd and leaks through the off switch
+            plate = bank_node(stage, phase)
+            branch(capacitance, source, plate, network.cb[index])
+            if band == 1:
+                branch(conductance, plate, output, 1 / network.ron[index])
+            else:
+                branch(conductance, plate, output, 1 / network.roff[index])
+                conductance[plate, plate] += 1 / network.rhold[index]
     for index in range(NODES):
         capacitance[index, index] += network.cg[index]
     for (a, b), value in network.cc.items():
@@ -202,8 +275,9 @@ def matrices(network, ports):
             conductance[phase, phase] += 1 / network.rout[phase]
             capacitance[node(STAGES, phase), node(STAGES, phase)] += network.cin[phase]
 
-    # A node that nothing touches (the substrate of an ideal network) is
-    # held at zero, as the SystemVerilog model holds it.
+    # A node that nothing touches (the substrate of an ideal network, a
+    # stage's plate without a bank) is held at zero, as the
+    # SystemVerilog model holds it.
     for index in range(NODES):
         if conductance[index, index] == 0 and capacitance[index, index] == 0:
             conductance[index, index] = 1.0
@@ -432,10 +506,11 @@ def read_subcircuit(path, name):
 def device_keys(subcircuit):
     keys = []
     for card in subcircuit.cards:
-        if card.kind != "x":
+        if card.kind != "x" or card.model in MOSFETS:
             continue
         if card.model not in RESISTORS + CAPACITORS:
-            raise MeasureError(f"{card.name}: model {card.model} is neither a resistor nor a capacitor the model knows")
+            raise MeasureError(f"{card.name}: model {card.model} is neither a resistor, a capacitor "
+                               f"nor a transistor the model knows")
         if card.key() not in keys:
             keys.append(card.key())
     return keys
@@ -467,16 +542,106 @@ class UnionFind:
         self.parent[self.find(a)] = self.find(b)
 
 
-# Device values are a dict by card key: resistors give r, c1 and c2
-# (each end to the body), capacitors give c. The substrate tie enters
-# as the capacitor of equal admittance at the tone, so node 16 sits at
-# ground as in the extraction and the model stays a capacitive net.
-def reduce_core(subcircuit, devices, tone=TONE, tie_ohm=1e-3):
-    if len(subcircuit.ports) != 2 * PHASES + 1:
-        raise MeasureError(f"{subcircuit.name} has {len(subcircuit.ports)} ports, 9 expected")
+# ------------------------------------------------------------------
+# Core topology
+# ------------------------------------------------------------------
+
+# One bank's plate: its stage and phase, its devices and the kind of
+# device run that gives their values. Each device is (card, classes),
+# with a class for each of its nets (plate, output or a rail).
+class Plate:
+
+    def __init__(self, net, output, stage, phase):
+        self.net = net
+        self.output = output
+        self.stage = stage
+        self.phase = phase
+        self.devices = []
+
+    def kind(self):
+        return tuple(sorted((card.model, tuple(sorted(card.params.items())), classes)
+                            for card, classes in self.devices))
+
+
+class Topology:
+
+    def __init__(self, nets, ground, ports, ties, names, chains, mids, plates, counts):
+        self.nets = nets
+        self.ground = ground
+        self.ports = ports
+        self.ties = ties
+        self.names = names
+        self.chains = chains
+        self.mids = mids
+        self.plates = plates
+        self.counts = counts
+
+    def kinds(self):
+        found = []
+        for plate in self.plates.values():
+            if plate.kind() not in found:
+                found.append(plate.kind())
+        return found
+
+
+# The rails are AC ground: vss, and in a banked core vdd, band and the
+# band inverter's output. A transistor between two rails belongs to
+# the inverter, one from a rail to a plate is a hold (gate on the
+# inverter's output) and one from a plate to a stage output is a bank
+# switch (gate on band, so it is on in band 1).
+def rails_of(subcircuit, nets):
+    ports = subcircuit.ports
+    rails = {nets.find(ports[2 * PHASES]): "vss"}
+    if len(ports) == 2 * PHASES + 3:
+        rails[nets.find(ports[2 * PHASES + 1])] = "vdd"
+        rails[nets.find(ports[2 * PHASES + 2])] = "band"
+        if len(rails) != 3:
+            raise MeasureError(f"{subcircuit.name}: vss, vdd and band share a net")
+    transistors = [card for card in subcircuit.cards if card.kind == "x" and card.model in MOSFETS]
+    if transistors and len(rails) == 1:
+        raise MeasureError(f"{subcircuit.name} holds transistors but no vdd and band ports")
+    for card in transistors:
+        if len(card.nets) != 4:
+            raise MeasureError(f"{card.name}: {card.model} needs drain, gate, source and bulk")
+
+    supplies = {net for net, name in rails.items() if name in ("vss", "vdd")}
+    band = next((net for net, name in rails.items() if name == "band"), None)
+    complement = set()
+    for card in transistors:
+        drain, gate, source, _ = map(nets.find, card.nets)
+        for end, other in ((drain, source), (source, drain)):
+            if gate == band and other in supplies and end not in rails:
+                complement.add(end)
+    if len(complement) > 1:
+        raise MeasureError(f"the band inverter drives {len(complement)} nets ({', '.join(sorted(complement))}), one expected")
+    for net in complement:
+        rails[net] = "complement"
+    return rails, transistors
+
+
+def transistor_role(card, nets, rails):
+    drain, gate, source, bulk = map(nets.find, card.nets)
+    if rails.get(bulk) not in ("vss", "vdd"):
+        raise MeasureError(f"{card.name}: bulk on {bulk}, not on a supply")
+    ends = [net for net in (drain, source) if net not in rails]
+    if not ends:
+        if rails[gate] != "band":
+            raise MeasureError(f"{card.name}: joins two rails with its gate on {gate}, not on band")
+        return "inverter"
+    held = rails.get(drain) or rails.get(source)
+    if len(ends) == 1 and rails[gate] == "complement" and held in ("vss", "vdd"):
+        return "hold"
+    if len(ends) == 2 and rails.get(gate) == "band":
+        return "switch"
+    raise MeasureError(f"{card.name}: joins {drain} and {source} with its gate on {gate}, "
+                       f"neither a bank switch (gate on band) nor a hold to a supply")
+
+
+def core_topology(subcircuit):
+    if len(subcircuit.ports) not in (2 * PHASES + 1, 2 * PHASES + 3):
+        raise MeasureError(f"{subcircuit.name} has {len(subcircuit.ports)} ports, 9 or 11 expected")
     nets = UnionFind()
-    ground = nets.find(subcircuit.ports[-1])
-    nets.join("0", ground)
+    nets.join("0", nets.find(subcircuit.ports[2 * PHASES]))
     ties = []
     for card in subcircuit.cards:
         if card.kind == "r":
@@ -489,41 +654,34 @@ def reduce_core(subcircuit, devices, tone=TONE, tie_ohm=1e-3):
             elif card.value < OPEN_OHM:
                 raise MeasureError(f"{card.name}: a {card.value:.4g} ohm resistor is neither a tie nor open")
 
+    # transistors, classed before the rails become one AC ground
+    rails, transistors = rails_of(subcircuit, nets)
+    roles = {card.name: transistor_role(card, nets, rails) for card in transistors}
+    classes = {card.name: [rails.get(net) for net in map(nets.find, card.nets)] for card in transistors}
+    for net in rails:
+        nets.join(net, "0")
+
     ground = nets.find("0")
-    ports = [nets.find(net) for net in subcircuit.ports[:-1]]
+    ports = [nets.find(net) for net in subcircuit.ports[:2 * PHASES]]
     if len(set(ports + [ground])) != len(ports) + 1:
         raise MeasureError(f"{subcircuit.name}: two ports share a net")
 
-    # devices
-    resistors, capacitors = [], []
+    resistors = []
     for card in subcircuit.cards:
-        if card.kind != "x":
-            continue
-        if card.key() not in devices:
-            raise MeasureError(f"{card.name}: no simulated value for {card.model} {card.params}")
-        values = devices[card.key()]
-        joined = [nets.find(net) for net in card.nets]
-        if card.model in RESISTORS:
+        if card.kind == "x" and card.model in RESISTORS:
+            joined = [nets.find(net) for net in card.nets]
             if len(joined) != 3:
                 raise MeasureError(f"{card.name}: {card.model} needs two ends and a body")
-            resistors.append((card, joined, values))
-        elif card.model in CAPACITORS:
-            if len(joined) != 2:
-                raise MeasureError(f"{card.name}: {card.model} needs two plates")
-            capacitors.append((card, joined, values))
-
-    bodies = {body for _, (_, _, body), _ in resistors if body != ground}
-    if len(bodies) > 1:
-        raise MeasureError(f"resistor bodies lie on {len(bodies)} nets ({', '.join(sorted(bodies))}), one substrate expected")
-    substrate = bodies.pop() if bodies else None
-
-    working = [(card, joined, values) for card, joined, values in resistors if joined[0] != joined[1]]
-    for card, joined, _ in resistors:
+            resistors.append((card, joined))
+    working = [(card, joined) for card, joined in resistors if joined[0] != joined[1]]
+    for card, joined in resistors:
         if joined[0] == joined[1] and joined[0] != ground:
             raise MeasureError(f"{card.name}: resistor with both ends on {joined[0]}, not a dummy on vss")
         if ground in joined[:2] and joined[0] != joined[1]:
             raise MeasureError(f"{card.name}: resistor from {joined[0]} to {joined[1]} reaches ground")
-    plated = {net for _, joined, _ in capacitors if joined[0] != joined[1] for net in joined}
+    plated = {nets.find(net) for card in subcircuit.cards
+              if card.kind == "x" and card.model in CAPACITORS for net in card.nets}
+    plated |= {nets.find(net) for card in transistors for net in card.nets}
 
     touching = {}
     for entry in working:
@@ -541,28 +699,25 @@ def reduce_core(subcircuit, devices, tone=TONE, tie_ohm=1e-3):
         arrived = None
         for stage in range(1, STAGES + 1):
             path, middle, position = [], [], []
-            total = 0.0
             current = here
             while True:
                 onward = [entry for entry in touching.get(current, []) if entry[0] is not arrived]
                 if len(onward) != 1:
                     raise MeasureError(f"stage {stage} phase {90 * phase}: {len(onward)} resistors leave {current}, one expected")
-                entry = onward[0]
-                card, joined, values = entry
+                card, joined = onward[0]
                 if card.name in used:
                     raise MeasureError(f"{card.name}: resistor reached twice from the ports")
                 used.add(card.name)
                 path.append(card)
-                total += values["r"]
                 current = joined[1] if joined[0] == current else joined[0]
                 arrived = card
                 if current in ports or current in plated or len(touching.get(current, [])) != 2:
                     break
                 middle.append(current)
-                position.append(total)
+                position.append(len(path))
+            chains[(stage, phase)] = (here, current, path)
             for net, upto in zip(middle, position):
-                mids[net] = (here, current, upto / total)
-            chains[(stage, phase)] = (here, current, total, path)
+                mids[net] = (here, current, path[:upto])
             if current in names and names[current] != node(stage, phase):
                 raise MeasureError(f"stage {stage} phase {90 * phase}: chain ends on {current}, already a model node")
             names[current] = node(stage, phase)
@@ -570,9 +725,119 @@ def reduce_core(subcircuit, devices, tone=TONE, tie_ohm=1e-3):
         if here != ports[PHASES + phase]:
             raise MeasureError(f"phase {90 * phase}: the resistor chain ends on {here}, not on port {subcircuit.ports[PHASES + phase]}")
 
-    unused = [card.name for card, _, _ in working if card.name not in used]
+    unused = [card.name for card, _ in working if card.name not in used]
     if unused:
         raise MeasureError(f"resistors outside the port chains: {', '.join(unused)}")
+
+    # bank plates from the switches, then their holds
+    plates = {}
+    for card in transistors:
+        if roles[card.name] != "switch":
+            continue
+        ends = [nets.find(card.nets[0]), nets.find(card.nets[2])]
+        outputs = [net for net in ends if names.get(net, -1) >= PHASES]
+        if len(outputs) != 1 or ends[0] == ends[1] or any(net in names or net in mids for net in ends if net not in outputs):
+            raise MeasureError(f"{card.name}: switch from {ends[0]} to {ends[1]}, not from a bank plate to a stage output")
+        output = outputs[0]
+        net = ends[1] if ends[0] == output else ends[0]
+        stage, phase = divmod(names[output], PHASES)
+        plate = plates.setdefault(net, Plate(net, output, stage, phase))
+        if plate.output != output:
+            raise MeasureError(f"{card.name}: plate {net} switched to {output} and to {plate.output}")
+    for card in transistors:
+        if roles[card.name] != "hold":
+            continue
+        net = next(net for net in map(nets.find, (card.nets[0], card.nets[2])) if net != ground)
+        if net not in plates:
+            raise MeasureError(f"{card.name}: holds {net}, which no switch joins to a stage output")
+    for card in transistors:
+        if roles[card.name] == "inverter":
+            continue
+        plate = plates[next(net for net in map(nets.find, (card.nets[0], card.nets[2])) if net in plates)]
+        named = tuple(found or ("plate" if nets.find(net) == plate.net else "output")
+                      for found, net in zip(classes[card.name], card.nets))
+        plate.devices.append((card, named))
+    for plate in plates.values():
+        if not any(roles[card.name] == "hold" for card, _ in plate.devices):
+            raise MeasureError(f"bank plate {plate.net} has no hold, so it floats in band 2")
+        names[plate.net] = bank_node(plate.stage, plate.phase)
+    if len({names[net] for net in plates}) != len(plates):
+        raise MeasureError("two bank plates switch to one stage output")
+
+    counts = {"resistors": len(working), "dummy_resistors": len(resistors) - len(working),
+              "switches": sum(1 for role in roles.values() if role == "switch"),
+              "holds": sum(1 for role in roles.values() if role == "hold"),
+              "inverter": sum(1 for role in roles.values() if role == "inverter")}
+    return Topology(nets, ground, ports, ties, names, chains, mids, plates, counts)
+
+
+# ------------------------------------------------------------------
+# Core reduction
+# ------------------------------------------------------------------
+
+# A bank's devices are linearised together in their band's state, by
+# admittances at the device run's tone: kk at the plate and oo at the
+# output, each with the other end held, and ko from the plate into the
+# output. The model is reciprocal, so the devices' branch is the
+# conductance of ko; the output's own conductance, which differs from
+# it only by the off switch's leakage, is not kept. The branch's
+# susceptance is left in each end's capacitance to ground, so every
+# node's total is the devices'. It must be small beside what it sits
+# across: the on switch's conductance in band 1 (the channel gives
+# about -C/6 there), the fixed capacitor in band 2.
+BRANCH_SLACK = 1e-3
+
+
+def bank_elements(plate, values, band, fixed, omega):
+    where = f"bank of stage {plate.stage} phase {90 * plate.phase}"
+    if not values["ko"].real > 0:
+        raise MeasureError(f"{where}: the switch passes no current from the plate ({values['ko']:.4g} S)")
+    beside = values["ko"].real if band == 1 else omega * fixed
+    if abs(values["ko"].imag) > BRANCH_SLACK * beside:
+        raise MeasureError(f"{where}: the switch couples {values['ko'].imag / omega * 1e15:.4g} fF from the "
+                           f"plate to the output in band {band}, against {beside:.4g} S across it")
+    branch = values["ko"].real
+    hold = values["kk"].real - branch
+    if band == 1 and abs(hold) > BRANCH_SLACK * branch:
+        raise MeasureError(f"{where}: the plate leaks {hold:.4g} S to ground with the switch on")
+    if band == 2 and not hold > 0:
+        raise MeasureError(f"{where}: the hold conducts {hold:.4g} S in band 2")
+    plate_cap, output_cap = values["kk"].imag / omega, values["oo"].imag / omega
+    if plate_cap < 0 or output_cap < 0:
+        raise MeasureError(f"{where}: negative capacitance at the plate or the output")
+    return branch, hold, plate_cap, output_cap
+
+
+# Device values are a dict by card key: resistors give r, c1 and c2
+# (each end to the body), capacitors give c. Banks give kk, ko and oo
+# by plate kind and band. The substrate tie enters as the capacitor of
+# equal admittance at the tone, so node 16 sits at ground as in the
+# extraction and the model stays a capacitive net.
+def reduce_core(subcircuit, devices, band=1, banks=None, tone=TONE, tie_ohm=1e-3, device_tone=TONE):
+    band = band_of(band, subcircuit.name)
+    topology = core_topology(subcircuit)
+    nets, ground, names, mids = topology.nets, topology.ground, topology.names, topology.mids
+
+    # devices
+    resistors, capacitors = [], []
+    for card in subcircuit.cards:
+        if card.kind != "x" or card.model in MOSFETS:
+            continue
+        if card.key() not in devices:
+            raise MeasureError(f"{card.name}: no simulated value for {card.model} {card.params}")
+        values = devices[card.key()]
+        joined = [nets.find(net) for net in card.nets]
+        if card.model in RESISTORS:
+            resistors.append((card, joined, values))
+        else:
+            if len(joined) != 2:
+                raise MeasureError(f"{card.name}: {card.model} needs two plates")
+            capacitors.append((card, joined, values))
+
+    bodies = {body for _, (_, _, body), _ in resistors if body != ground}
+    if len(bodies) > 1:
+        raise MeasureError(f"resistor bodies lie on {len(bodies)} nets ({', '.join(sorted(bodies))}), one substrate expected")
+    substrate = bodies.pop() if bodies else None
 
     # capacitance between every pair of nets
     pairs = []
@@ -582,23 +847,30 @@ def reduce_core(subcircuit, devices, tone=TONE, tie_ohm=1e-3):
     for card, joined, values in resistors:
         pairs.append((joined[0], joined[2], values["c1"]))
         pairs.append((joined[1], joined[2], values["c2"]))
+    network = Network()
+    network.band = band
     mains = np.zeros((STAGES, PHASES), dtype=int)
+    units = np.zeros((STAGES, PHASES), dtype=int)
+    places = {}
+    for stage in range(1, STAGES + 1):
+        for phase in range(PHASES):
+            places[frozenset(main_cap_nodes(stage, phase))] = ("main", stage - 1, phase)
+            places[frozenset((main_cap_nodes(stage, phase)[0], bank_node(stage, phase)))] = ("bank", stage - 1, phase)
     for card, joined, values in capacitors:
         if joined[0] == joined[1]:
             continue
-        ends = [names.get(net) for net in joined]
-        placed = False
-        for stage in range(1, STAGES + 1):
-            for phase in range(PHASES):
-                if set(ends) == set(main_cap_nodes(stage, phase)):
-                    mains[stage - 1, phase] += 1
-                    placed = True
-        if not placed:
+        place = places.get(frozenset(names.get(net) for net in joined))
+        if place is None:
             raise MeasureError(f"{card.name}: {card.model} joins {joined[0]} and {joined[1]}, where no stage has its capacitor")
+        kind, stage, phase = place
+        (mains if kind == "main" else units)[stage, phase] += 1
         pairs.append((joined[0], joined[1], values["c"]))
     if np.any(mains == 0):
         stage, phase = np.argwhere(mains == 0)[0]
         raise MeasureError(f"stage {stage + 1} phase {90 * phase}: no capacitor")
+    for plate in topology.plates.values():
+        if units[plate.stage - 1, plate.phase] == 0:
+            raise MeasureError(f"bank plate {plate.net}: no bank capacitor from stage {plate.stage}'s input phase")
 
     # floating nets, removed exactly from the capacitance matrix
     known = set(names) | set(mids) | {ground} | ({substrate} if substrate else set())
@@ -609,11 +881,10 @@ def reduce_core(subcircuit, devices, tone=TONE, tie_ohm=1e-3):
         raise MeasureError(f"nets {', '.join(stray)} hold device terminals but are no model node")
     pairs = eliminate(pairs, floating, ground)
 
-    # mapping onto the model's nodes
-    network = Network()
-    for stage in range(1, STAGES + 1):
-        for phase in range(PHASES):
-            network.r[stage - 1, phase] = chains[(stage, phase)][2]
+    # mapping onto the model's nodes; a mid net's share follows the
+    # resistance on each side of it
+    for (stage, phase), (_, _, path) in topology.chains.items():
+        network.r[stage - 1, phase] = sum(devices[card.key()]["r"] for card in path)
 
     def spread(net):
         if net == ground:
@@ -622,26 +893,44 @@ def reduce_core(subcircuit, devices, tone=TONE, tie_ohm=1e-3):
             return [(SUBSTRATE, 1.0)]
         if net in names:
             return [(names[net], 1.0)]
-        start, end, fraction = mids[net]
+        start, end, path = mids[net]
+        fraction = sum(devices[card.key()]["r"] for card in path) / network.r[names[end] // PHASES - 1, names[end] % PHASES]
         return [(names[start], 1 - fraction), (names[end], fraction)]
 
-    main_pairs = {frozenset(main_cap_nodes(stage, phase)): (stage - 1, phase)
-                  for stage in range(1, STAGES + 1) for phase in range(PHASES)}
     for a, b, value in pairs:
         for first, weight_a in spread(a):
             for second, weight_b in spread(b):
                 share = value * weight_a * weight_b
                 if first == second:
                     continue
+                place = places.get(frozenset((first, second)))
                 if first is None or second is None:
                     network.cg[second if first is None else first] += share
-                elif frozenset((first, second)) in main_pairs:
-                    network.c[main_pairs[frozenset((first, second))]] += share
-                else:
+                elif place is None:
                     network.add_cc(first, second, share)
+                elif place[0] == "main":
+                    network.c[place[1:]] += share
+                else:
+                    network.cb[place[1:]] += share
+
+    # banks in this band's state
+    omega = 2 * np.pi * device_tone
+    for plate in topology.plates.values():
+        if banks is None or plate.kind() not in banks:
+            raise MeasureError(f"bank plate {plate.net}: no device run of its switch and hold")
+        index = (plate.stage - 1, plate.phase)
+        branch, hold, plate_cap, output_cap = bank_elements(
+            plate, banks[plate.kind()][band], band, network.c[index], omega)
+        if band == 1:
+            network.ron[index] = 1 / branch
+        else:
+            network.roff[index] = 1 / branch
+            network.rhold[index] = 1 / hold
+        network.cg[names[plate.net]] += plate_cap
+        network.cg[names[plate.output]] += output_cap
 
     tie = 0.0
-    for card in ties:
+    for card in topology.ties:
         tied = [net for net in map(nets.find, card.nets) if net != ground]
         if not tied:
             continue
@@ -652,11 +941,11 @@ def reduce_core(subcircuit, devices, tone=TONE, tie_ohm=1e-3):
         tie = 1 / (tie_ohm * 2 * np.pi * tone)
     network.cg[SUBSTRATE] += tie
 
-    counts = {"resistors": len(working), "dummy_resistors": len(resistors) - len(working),
-              "capacitors": int(mains.sum()),
-              "dummy_capacitors": sum(1 for _, joined, _ in capacitors if joined[0] == joined[1]),
-              "c_lines": sum(1 for card in subcircuit.cards if card.kind == "c"),
-              "mid_nets": len(mids), "floating_nets": len(floating)}
+    counts = dict(topology.counts)
+    counts.update({"capacitors": int(mains.sum()), "bank_capacitors": int(units.sum()),
+                   "dummy_capacitors": sum(1 for _, joined, _ in capacitors if joined[0] == joined[1]),
+                   "c_lines": sum(1 for card in subcircuit.cards if card.kind == "c"),
+                   "mid_nets": len(mids), "floating_nets": len(floating)})
     return Reduction(network, names, substrate, tie, counts)
 
 

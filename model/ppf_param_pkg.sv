@@ -6,7 +6,8 @@ package ppf_param_pkg;
 
   localparam int  STAGES    = 3;
   localparam int  PHASES    = 4;
-  localparam int  NODES     = 17;
+  localparam int  NODES     = 29;
+  localparam int  BANK      = 17;
   localparam int  PORTS     = 2;
   localparam real STEP_MAX  = 0.5e-9;
   localparam int  STEPS_MAX = 10_000_000;
@@ -15,6 +16,7 @@ package ppf_param_pkg;
   // Values
   // ------------------------------------------------------------------
 
+  int  band;
   real step;
   real frequency;
   int  settle_periods;
@@ -23,6 +25,10 @@ package ppf_param_pkg;
 
   real resistance        [1:STAGES][0:PHASES-1];
   real capacitance       [1:STAGES][0:PHASES-1];
+  real bank_capacitance  [1:STAGES][0:PHASES-1];
+  real switch_resistance [1:STAGES][0:PHASES-1];
+  real leak_resistance   [1:STAGES][0:PHASES-1];
+  real hold_resistance   [1:STAGES][0:PHASES-1];
   real ground_cap        [0:NODES-1];
   real coupling_cap      [0:NODES-1][0:NODES-1];
   real source_resistance [0:PHASES-1];
@@ -32,19 +38,24 @@ package ppf_param_pkg;
   real output_gain       [0:PORTS-1];
 
   // entries read
+  bit seen_band;
   bit seen_step;
   bit seen_frequency;
   bit seen_settle;
   bit seen_window;
-  bit seen_r    [1:STAGES][0:PHASES-1];
-  bit seen_c    [1:STAGES][0:PHASES-1];
-  bit seen_cg   [0:NODES-1];
-  bit seen_cc   [0:NODES-1][0:NODES-1];
-  bit seen_rout [0:PHASES-1];
-  bit seen_gbuf [0:PORTS-1];
-  bit seen_fhp  [0:PORTS-1];
-  bit seen_cin  [0:PHASES-1];
-  bit seen_gout [0:PORTS-1];
+  bit seen_r     [1:STAGES][0:PHASES-1];
+  bit seen_c     [1:STAGES][0:PHASES-1];
+  bit seen_cb    [1:STAGES][0:PHASES-1];
+  bit seen_ron   [1:STAGES][0:PHASES-1];
+  bit seen_roff  [1:STAGES][0:PHASES-1];
+  bit seen_rhold [1:STAGES][0:PHASES-1];
+  bit seen_cg    [0:NODES-1];
+  bit seen_cc    [0:NODES-1][0:NODES-1];
+  bit seen_rout  [0:PHASES-1];
+  bit seen_gbuf  [0:PORTS-1];
+  bit seen_fhp   [0:PORTS-1];
+  bit seen_cin   [0:PHASES-1];
+  bit seen_gout  [0:PORTS-1];
 
   // ------------------------------------------------------------------
   // Field syntax
@@ -117,10 +128,17 @@ package ppf_param_pkg;
   function automatic string enter(string name, int first, int second, real value);
     int whole;
 
-    if (name == "step" || name == "freq" || name == "settle" || name == "window") begin
+    if (name == "band" || name == "step" || name == "freq" || name == "settle" || name == "window") begin
       if (first != 0 || second != 0)
         return $sformatf("%s takes indices 0 0", name);
-      if (name == "step") begin
+      if (name == "band") begin
+        if (seen_band)
+          return twice(name, first, second);
+        if (value != 1.0 && value != 2.0)
+          return "band must be 1 or 2";
+        band      = $rtoi(value);
+        seen_band = 1;
+      end else if (name == "step") begin
         if (seen_step)
           return twice(name, first, second);
         if (!(value > 0.0 && value <= STEP_MAX * (1.0 + 1e-9)))
@@ -172,9 +190,37 @@ package ppf_param_pkg;
         seen_c[first][second]      = 1;
       end
 
+    // banks: zero where a stage has none
+    end else if (name == "cb" || name == "ron" || name == "roff" || name == "rhold") begin
+      if (first < 1 || first > STAGES || second >= PHASES)
+        return $sformatf("%s takes a stage 1 to 3 and a phase 0 to 3", name);
+      if (!(value >= 0.0))
+        return $sformatf("%s must not be negative", name);
+      if (name == "cb") begin
+        if (seen_cb[first][second])
+          return twice(name, first, second);
+        bank_capacitance[first][second] = value;
+        seen_cb[first][second]          = 1;
+      end else if (name == "ron") begin
+        if (seen_ron[first][second])
+          return twice(name, first, second);
+        switch_resistance[first][second] = value;
+        seen_ron[first][second]          = 1;
+      end else if (name == "roff") begin
+        if (seen_roff[first][second])
+          return twice(name, first, second);
+        leak_resistance[first][second] = value;
+        seen_roff[first][second]       = 1;
+      end else begin
+        if (seen_rhold[first][second])
+          return twice(name, first, second);
+        hold_resistance[first][second] = value;
+        seen_rhold[first][second]      = 1;
+      end
+
     end else if (name == "cg") begin
       if (first >= NODES || second != 0)
-        return "cg takes a node 0 to 16 and 0";
+        return "cg takes a node 0 to 28 and 0";
       if (seen_cg[first])
         return twice(name, first, second);
       if (!(value >= 0.0))
@@ -184,7 +230,7 @@ package ppf_param_pkg;
 
     end else if (name == "cc") begin
       if (first >= second || second >= NODES)
-        return "cc takes nodes a < b from 0 to 16";
+        return "cc takes nodes a < b from 0 to 28";
       if (seen_cc[first][second])
         return twice(name, first, second);
       if (!(value >= 0.0))
@@ -258,14 +304,22 @@ package ppf_param_pkg;
     string value_text;
     string message;
 
+    seen_band      = 0;
     seen_step      = 0;
     seen_frequency = 0;
     seen_settle    = 0;
     seen_window    = 0;
     for (int s = 1; s <= STAGES; s++)
       for (int p = 0; p < PHASES; p++) begin
-        seen_r[s][p] = 0;
-        seen_c[s][p] = 0;
+        seen_r[s][p]            = 0;
+        seen_c[s][p]            = 0;
+        seen_cb[s][p]           = 0;
+        seen_ron[s][p]          = 0;
+        seen_roff[s][p]         = 0;
+        seen_rhold[s][p]        = 0;
+        switch_resistance[s][p] = 0.0;
+        leak_resistance[s][p]   = 0.0;
+        hold_resistance[s][p]   = 0.0;
       end
     for (int a = 0; a < NODES; a++) begin
       seen_cg[a]    = 0;
@@ -328,14 +382,19 @@ package ppf_param_pkg;
     // Every entry present. Icarus Verilog crashes on a return from
     // inside a for loop, so one miss is kept and reported after.
     message = "";
+    if (!seen_band)      message = "band 0 0";
     if (!seen_step)      message = "step 0 0";
     if (!seen_frequency) message = "freq 0 0";
     if (!seen_settle)    message = "settle 0 0";
     if (!seen_window)    message = "window 0 0";
     for (int s = STAGES; s >= 1; s--)
       for (int p = PHASES - 1; p >= 0; p--) begin
-        if (!seen_c[s][p]) message = $sformatf("c %0d %0d", s, p);
-        if (!seen_r[s][p]) message = $sformatf("r %0d %0d", s, p);
+        if (band == 2 && !seen_rhold[s][p]) message = $sformatf("rhold %0d %0d", s, p);
+        if (band == 2 && !seen_roff[s][p])  message = $sformatf("roff %0d %0d", s, p);
+        if (band == 1 && !seen_ron[s][p])   message = $sformatf("ron %0d %0d", s, p);
+        if (!seen_cb[s][p])                 message = $sformatf("cb %0d %0d", s, p);
+        if (!seen_c[s][p])                  message = $sformatf("c %0d %0d", s, p);
+        if (!seen_r[s][p])                  message = $sformatf("r %0d %0d", s, p);
       end
     for (int p = PHASES - 1; p >= 0; p--) begin
       if (!seen_cin[p])  message = $sformatf("cin %0d 0", p);
@@ -348,6 +407,24 @@ package ppf_param_pkg;
     end
     if (message != "")
       return $sformatf("%s: no entry %s", path, message);
+
+    // Only the band's own switch entries, and each bank with its
+    // devices. Icarus Verilog crashes on a return from inside a for
+    // loop, so the last fault is kept as above.
+    for (int s = STAGES; s >= 1; s--)
+      for (int p = PHASES - 1; p >= 0; p--) begin
+        if (band == 1 && (seen_roff[s][p] || seen_rhold[s][p]))
+          message = $sformatf("roff and rhold are no entries of band 1 (stage %0d phase %0d)", s, p);
+        if (band == 2 && seen_ron[s][p])
+          message = $sformatf("ron is no entry of band 2 (stage %0d phase %0d)", s, p);
+        if (bank_capacitance[s][p] > 0.0 && band == 1 && !(switch_resistance[s][p] > 0.0))
+          message = $sformatf("stage %0d phase %0d has a bank but ron is not positive", s, p);
+        if (bank_capacitance[s][p] > 0.0 && band == 2
+            && !(leak_resistance[s][p] > 0.0 && hold_resistance[s][p] > 0.0))
+          message = $sformatf("stage %0d phase %0d has a bank but roff or rhold is not positive", s, p);
+      end
+    if (message != "")
+      return $sformatf("%s: %s", path, message);
 
     // The correlation needs whole periods of whole steps
     value = 1.0 / (frequency * step);

@@ -3,10 +3,12 @@
 // ------------------------------------------------------------------
 
 // Node n = 4 * level + phase, levels 0 (ph0..ph270) to 3 (o0..o270),
-// node 16 the floating substrate. In stage s and phase p the resistor
-// joins 4(s-1)+p to 4s+p and the capacitor 4(s-1)+(p+3)%4 to 4s+p.
-// The buffers' output resistances and the output stages' input
-// capacitances are stamped here with the core.
+// node 16 the floating substrate and node 17 + 4(s-1) + p the bank
+// plate of stage s and phase p. In that stage and phase the resistor
+// joins 4(s-1)+p to 4s+p, the fixed half of the capacitor joins
+// 4(s-1)+(p+3)%4 to 4s+p and the bank half joins 4(s-1)+(p+3)%4 to
+// the plate. The buffers' output resistances and the output stages'
+// input capacitances are stamped here with the core.
 module ppf_rcpf_model (
   input  logic clk,
   input  logic load,
@@ -96,6 +98,9 @@ module ppf_rcpf_model (
     real x;
     real y;
     bit  converged;
+    int  input_node;
+    int  output_node;
+    int  plate;
 
     for (int i = 0; i < N; i++)
       for (int j = 0; j < N; j++) begin
@@ -106,8 +111,25 @@ module ppf_rcpf_model (
     // stages
     for (int s = 1; s <= STAGES; s++)
       for (int p = 0; p < PHASES; p++) begin
-        stamp_g(4 * (s - 1) + p,            4 * s + p, 1.0 / resistance[s][p]);
-        stamp_c(4 * (s - 1) + (p + 3) % 4,  4 * s + p, capacitance[s][p]);
+        input_node  = 4 * (s - 1) + (p + 3) % 4;
+        output_node = 4 * s + p;
+        plate       = BANK + 4 * (s - 1) + p;
+        stamp_g(4 * (s - 1) + p, output_node, 1.0 / resistance[s][p]);
+        stamp_c(input_node,      output_node, capacitance[s][p]);
+
+        // Band 1: the bank in series with the on switch. Band 2: the
+        // plate held to vdd, a shunt from the input phase through the
+        // plate's own capacitance (in ground_cap), with the off
+        // switch's leakage to the output.
+        if (bank_capacitance[s][p] > 0.0) begin
+          stamp_c(input_node, plate, bank_capacitance[s][p]);
+          if (band == 1)
+            stamp_g(plate, output_node, 1.0 / switch_resistance[s][p]);
+          else begin
+            stamp_g(plate, output_node, 1.0 / leak_resistance[s][p]);
+            stamp_g(plate, GROUND,      1.0 / hold_resistance[s][p]);
+          end
+        end
       end
 
     // parasitics
@@ -130,8 +152,9 @@ module ppf_rcpf_model (
         right[i][j] = c[i][j] / step - 0.5 * g[i][j];
       end
 
-    // A node that nothing touches (the substrate of an ideal network)
-    // would leave the left matrix singular, so it is held at zero.
+    // A node that nothing touches (the substrate of an ideal network,
+    // the plate of a stage without a bank) would leave the left matrix
+    // singular, so it is held at zero.
     for (int i = 0; i < N; i++)
       if (left[i][i] == 0.0)
         left[i][i] = 1.0;

@@ -20,8 +20,9 @@ SIMULATORS = ("verilator", "icarus")
 NAMES      = ("t11", "t21", "t12", "t22")
 RESULTS    = "results.txt"
 
-# Settle and window entries for a parameter file, in periods of the
-# tone. The slowest transient is the buffers' high-pass, which the
+# Settle and window entries for a parameter file, in periods of band
+# 1's 10 MHz tone; band 2's 20 MHz tone takes twice as many, for the
+# same time. The slowest transient is the buffers' high-pass, which the
 # cosine drive starts with a step of about (fhp/f)^2 and which decays
 # over 13 periods at 0.12 MHz. A window shorter than that averages
 # little of it away, so the settling does the work: 50 periods leave

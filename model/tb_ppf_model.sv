@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// tb_ppf_model.sv: 10 MHz phasors of the model, port by port
+// tb_ppf_model.sv: phasors of the model at its tone, port by port
 // ------------------------------------------------------------------
 
 module tb_ppf_model;

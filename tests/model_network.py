@@ -10,14 +10,16 @@ STAGES = model_fit.STAGES
 PHASES = model_fit.PHASES
 
 
-def ideal(stages, frequency, step=0.5e-9, settle=10, window=2, fhp=1.0, rout=1e-3):
-    """Symmetric network of (R, C) stages with ideal drive and no parasitics;
-    missing stages pass through (r tiny, c zero)."""
+def ideal(stages, frequency, step=0.5e-9, settle=10, window=2, fhp=1.0, rout=1e-3, band=1):
+    """Symmetric network of (R, C) stages with ideal drive, no banks and no
+    parasitics; missing stages pass through (r tiny, c zero)."""
     stages = list(stages) + [(1e-3, 0.0)] * (STAGES - len(stages))
+    nothing = {(s + 1, p): 0.0 for s in range(STAGES) for p in range(PHASES)}
     return {
-        "step": step, "freq": frequency, "settle": settle, "window": window,
+        "band": band, "step": step, "freq": frequency, "settle": settle, "window": window,
         "r": {(s + 1, p): stages[s][0] for s in range(STAGES) for p in range(PHASES)},
         "c": {(s + 1, p): stages[s][1] for s in range(STAGES) for p in range(PHASES)},
+        "cb": dict(nothing), "ron": dict(nothing), "roff": dict(nothing), "rhold": dict(nothing),
         "cg": {}, "cc": {},
         "rout": {p: rout for p in range(PHASES)},
         "gbuf": {0: 1.0, 1: 1.0},
@@ -29,12 +31,12 @@ def ideal(stages, frequency, step=0.5e-9, settle=10, window=2, fhp=1.0, rout=1e-
 
 def network(params):
     result = model_fit.Network()
-    for name in ("step", "freq", "settle", "window"):
+    for name in ("band", "step", "freq", "settle", "window"):
         setattr(result, name, params[name])
-    for (stage, phase), value in params["r"].items():
-        result.r[stage - 1, phase] = value
-    for (stage, phase), value in params["c"].items():
-        result.c[stage - 1, phase] = value
+    for name in ("r", "c", "cb", "ron", "roff", "rhold"):
+        table = getattr(result, name)
+        for (stage, phase), value in params[name].items():
+            table[stage - 1, phase] = value
     for node, value in params["cg"].items():
         result.cg[node] = value
     for (a, b), value in params["cc"].items():

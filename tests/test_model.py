@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import model_fit
 import model_network
 import superposition
 
@@ -276,6 +277,133 @@ def test_default_settling(model, tmp_path):
 
 
 # ------------------------------------------------------------------
+# Banks and the band
+# ------------------------------------------------------------------
+
+# One stage whose capacitor is split into a fixed half and a bank half,
+# null at 10 MHz with both halves in and at 20 MHz with the fixed half
+# alone. Ron, the plate's capacitance, the hold and the off switch's
+# leakage are near those of stage 1 at tt (model bench).
+BANK_R     = 3.2e3
+BANK_HALF  = 1 / (2 * math.pi * 10e6 * BANK_R) / 2
+BANK_RON   = 60.0
+BANK_PLATE = {1: 90e-15, 2: 56e-15}
+BANK_HOLD  = 400e3
+BANK_LEAK  = 26e6
+
+
+def bank_stage(band, frequency, **changes):
+    params = model_network.ideal([(BANK_R, BANK_HALF)], frequency, band=band,
+                                 settle=10 * band, window=2 * band)
+    values = dict(cb=BANK_HALF, ron=BANK_RON, roff=BANK_LEAK, rhold=BANK_HOLD, plate=BANK_PLATE[band])
+    values.update(changes)
+    for phase in range(4):
+        params["cb"][1, phase] = values["cb"]
+        params["ron" if band == 1 else "roff"][1, phase] = values["ron" if band == 1 else "roff"]
+        if band == 2:
+            params["rhold"][1, phase] = values["rhold"]
+    params["cg"] = {model_fit.bank_node(1, phase): values["plate"] for phase in range(4)}
+    return params
+
+
+# Output of phase 0 for a unit input on phase 0 and 1/x on phase 270,
+# x = j for the wanted sequence and -j for the image, from the output
+# node's and the plate's nodal equations.
+def bank_stage_output(params, omega, sequence):
+    s = 1j * omega
+    fixed, bank, plate = params["c"][1, 0], params["cb"][1, 0], params["cg"][model_fit.bank_node(1, 0)]
+    if params["band"] == 1:
+        through, hold = 1 / params["ron"][1, 0], 0.0
+    else:
+        through, hold = 1 / params["roff"][1, 0], 1 / params["rhold"][1, 0]
+    source = 1 / sequence
+    matrix = np.array([[1 / BANK_R + s * fixed + through, -through],
+                       [-through, s * bank + s * plate + hold + through]])
+    drive = np.array([1 / BANK_R + s * fixed * source, s * bank * source])
+    return np.linalg.solve(matrix, drive)[0]
+
+
+def warped(params):
+    step = params["step"]
+    return 2 / step * math.tan(math.pi * params["freq"] * step)
+
+
+@pytest.mark.parametrize("simulator", simulate.SIMULATORS)
+@pytest.mark.parametrize("band, frequency", [(1, 10e6), (2, 20e6), (2, 16e6)])
+def test_bank_stage_in_each_band(model, tmp_path, simulator, band, frequency):
+    run = runner(simulate, model(simulator), simulator, tmp_path)
+    params = bank_stage(band, frequency)
+    phasors = run(params)
+    wanted, image = (bank_stage_output(params, warped(params), x) for x in (1j, -1j))
+    for port in (0, 1):
+        assert rejection(phasors)[port] == pytest.approx(20 * math.log10(abs(wanted) / abs(image)), abs=0.01)
+        assert 20 * math.log10(abs(sequences(phasors)[0][port])) == pytest.approx(
+            20 * math.log10(abs(wanted)), abs=0.001)
+
+
+# With the bank switched out the zero is R times the fixed half, and
+# the plate's capacitance and hold, a shunt at the ideally driven
+# input, cannot move it. Ron fills band 1's null.
+def test_band_moves_the_null(model, tmp_path):
+    run = runner(simulate, model("verilator"), "verilator", tmp_path)
+    leakless = dict(roff=1e15)
+    out = rejection(run(bank_stage(2, 20e6, **leakless)))
+    heavy = rejection(run(bank_stage(2, 20e6, plate=500e-15, rhold=50e3, **leakless)))
+    assert min(out) > 70 and min(heavy) > 70
+    assert min(rejection(run(bank_stage(2, 10e6, **leakless)))) < 10
+
+    filled = rejection(run(bank_stage(1, 10e6)))
+    ideal = rejection(run(bank_stage(1, 10e6, ron=1e-3)))
+    assert 30 < min(filled) < 60 and min(ideal) > 70
+    assert min(rejection(run(bank_stage(1, 20e6)))) < 10
+
+
+# The unequal network with every capacitor split into halves and the
+# banks' elements near the core's at tt (model bench), in both bands
+RON_STAGES   = (35.5, 78.0, 194.3)
+LEAK_STAGES  = (26.6e6, 58.2e6, 144.5e6)
+HOLD_STAGES  = (398e3, 796e3, 1863e3)
+PLATE_STAGES = {1: (88e-15, 45e-15, 23e-15), 2: (56.3e-15, 31.8e-15, 27.4e-15)}
+BANK_SPREAD  = ((+0.08, -0.12, +0.05, -0.02),
+                (-0.06, +0.10, -0.04, +0.09),
+                (+0.11, -0.07, +0.03, -0.10))
+
+
+def banked_nonideal(band):
+    params = nonideal()
+    params["band"] = band
+    params["freq"] = 10e6 * band
+    params["settle"], params["window"] = simulate.SETTLE_PERIODS * band, simulate.WINDOW_PERIODS * band
+    for stage in range(1, 4):
+        for phase in range(4):
+            whole = params["c"][stage, phase]
+            params["c"][stage, phase] = whole / 2
+            params["cb"][stage, phase] = whole / 2 * (1 + BANK_SPREAD[stage - 1][phase] / 100)
+            if band == 1:
+                params["ron"][stage, phase] = RON_STAGES[stage - 1] * (1 + 0.01 * phase)
+            else:
+                params["roff"][stage, phase] = LEAK_STAGES[stage - 1] * (1 + 0.02 * phase)
+                params["rhold"][stage, phase] = HOLD_STAGES[stage - 1] * (1 - 0.01 * phase)
+            params["cg"][model_fit.bank_node(stage, phase)] = PLATE_STAGES[band][stage - 1] * (1 + 0.003 * phase)
+            params["cc"][(4 * stage + phase, model_fit.bank_node(stage, phase))] = 0.4e-15
+    return params
+
+
+@pytest.mark.parametrize("band", [1, 2])
+def test_banked_against_nodal_solution(model, tmp_path, band):
+    params = banked_nonideal(band)
+    path = model_network.write(tmp_path / "banked.txt", params)
+    results = {simulator: simulate.run(simulator, path, model(simulator))[0] for simulator in simulate.SIMULATORS}
+    expected = model_network.phasors(params)
+    wanted, _ = sequences(expected)
+    scale = min(abs(wanted[0]), abs(wanted[1]))
+    for name in simulate.NAMES:
+        assert abs(results["verilator"][name] - expected[name]) < 1e-6 * scale
+        assert abs(results["icarus"][name] - results["verilator"][name]) < 1e-9 * scale
+    assert rejection(results["verilator"]) == pytest.approx(rejection(expected), abs=0.01)
+
+
+# ------------------------------------------------------------------
 # Bad parameter files
 # ------------------------------------------------------------------
 
@@ -302,6 +430,14 @@ def edited(lines, case):
     if case == "step not dividing the period":
         return [line.replace("5.000000000000e-10", "4.900000000000e-10") if line.startswith("step ") else line
                 for line in lines]
+    if case == "band out of range":
+        return [line.replace("band 0 0 1.0", "band 0 0 3.0") for line in lines]
+    if case == "band 2 entry in band 1":
+        return lines + ["roff 1 0 1.000000000000e+07"]
+    if case == "bank without its switch":
+        return [line.replace("cb 1 2 0.000000000000e+00", "cb 1 2 1.000000000000e-12") for line in lines]
+    if case == "plate out of range":
+        return lines + ["cg 29 0 1.000000000000e-15"]
     if case == "run too long":
         return [line.replace("5.000000000000e+01", "1.000000000000e+05") if line.startswith("settle ") else line
                 for line in lines]
@@ -320,6 +456,10 @@ MESSAGES = {
     "step over 0.5 ns": "step 6.25e-10 s is outside",
     "step not dividing the period": "does not divide the period",
     "run too long": "take more than 10000000 steps",
+    "band out of range": "band must be 1 or 2",
+    "band 2 entry in band 1": "roff and rhold are no entries of band 1",
+    "bank without its switch": "stage 1 phase 2 has a bank but ron is not positive",
+    "plate out of range": "cg takes a node 0 to 28",
 }
 
 

@@ -333,6 +333,270 @@ def test_missing_core_fails(tmp_path):
 
 
 # ------------------------------------------------------------------
+# Banked core
+# ------------------------------------------------------------------
+
+OMEGA = 2 * np.pi * 10e6
+BANKED_DEVICES = {
+    ("rppd", (("l", "10u"), ("w", "3u"))):      {"r": 2000.0, "c1": 2 * FEMTO, "c2": 2 * FEMTO},
+    ("rppd", (("l", "20u"), ("w", "3u"))):      {"r": 3000.0, "c1": 3 * FEMTO, "c2": 3 * FEMTO},
+    ("rppd", (("l", "30u"), ("w", "3u"))):      {"r": 4000.0, "c1": 4 * FEMTO, "c2": 4 * FEMTO},
+    ("cap_cmim", (("l", "30u"), ("w", "30u"))): {"c": 1.35e-12},
+    ("cap_cmim", (("l", "20u"), ("w", "20u"))): {"c": 0.6e-12},
+    ("cap_cmim", (("l", "25u"), ("w", "25u"))): {"c": 0.9375e-12},
+    ("cap_cmim", (("l", "15u"), ("w", "15u"))): {"c": 0.3375e-12},
+}
+
+# Typed-in admittances of each plate's switch and hold, by the switch's
+# width: the on channel's -C/6 across the switch in band 1, the off
+# switch's leakage and the hold in band 2.
+BANK_VALUES = {
+    "80u": {1: {"ko": 1 / 40 - 8j * OMEGA * FEMTO, "kk": 1 / 40 + 1e-9 + 90j * OMEGA * FEMTO,
+                "oo": 1 / 40 + 85j * OMEGA * FEMTO},
+            2: {"ko": 1 / 20e6 + 0.1j * OMEGA * FEMTO, "kk": 1 / 20e6 + 1 / 400e3 + 60j * OMEGA * FEMTO,
+                "oo": 1 / 20e6 + 40j * OMEGA * FEMTO}},
+    "16u": {1: {"ko": 1 / 200 - 2j * OMEGA * FEMTO, "kk": 1 / 200 + 20j * OMEGA * FEMTO,
+                "oo": 1 / 200 + 18j * OMEGA * FEMTO},
+            2: {"ko": 1 / 100e6 + 0j, "kk": 1 / 100e6 + 1 / 2e6 + 15j * OMEGA * FEMTO,
+                "oo": 1 / 100e6 + 9j * OMEGA * FEMTO}},
+}
+
+
+def switch_width(kind):
+    return next(dict(params)["w"] for _, params, classes in kind if "band" in classes)
+
+
+def bank_values(subcircuit):
+    return {kind: BANK_VALUES[switch_width(kind)] for kind in model_fit.core_topology(subcircuit).kinds()}
+
+
+def banked(band, text=None, tmp_path=None):
+    path = CASES / "banked.spice"
+    if text is not None:
+        path = tmp_path / "edited.spice"
+        path.write_text(text)
+    core = model_fit.read_subcircuit(path, "ppf_rcpf")
+    banks = bank_values(core) if text is None else bank_values(model_fit.read_subcircuit(CASES / "banked.spice", "ppf_rcpf"))
+    return model_fit.reduce_core(core, BANKED_DEVICES, band=band, banks=banks)
+
+
+def expected_banked(band):
+    network = Network()
+    network.band = band
+    network.r[:] = np.array([2000.0, 3000.0, 4000.0])[:, None]
+    network.c[:] = np.array([1.35e-12, 0.9375e-12, 0.3375e-12])[:, None]
+    network.cb[0] = 1.2e-12
+    network.cb[0, 0] += 1 * FEMTO
+    network.cb[2] = 0.3375e-12
+    if band == 1:
+        network.ron[0], network.ron[2] = 40.0, 200.0
+    else:
+        network.roff[0], network.roff[2] = 20e6, 100e6
+        network.rhold[0], network.rhold[2] = 400e3, 2e6
+    switch = {1: (85.0, 18.0, 90.0, 20.0), 2: (40.0, 9.0, 60.0, 15.0)}[band]
+    for phase in range(4):
+        network.cg[node(0, phase)] = 2 * FEMTO
+        network.cg[node(1, phase)] = (2 + 3 + switch[0]) * FEMTO
+        network.cg[node(2, phase)] = (3 + 4) * FEMTO
+        network.cg[node(3, phase)] = (4 + switch[1]) * FEMTO
+        network.cg[model_fit.bank_node(1, phase)] = switch[2] * FEMTO
+        network.cg[model_fit.bank_node(3, phase)] = switch[3] * FEMTO
+    network.cg[model_fit.bank_node(1, 0)] += 3 * FEMTO
+    network.cg[model_fit.bank_node(3, 0)] += 2 * FEMTO
+    network.cg[model_fit.bank_node(3, 1)] += 2 * FEMTO
+    network.add_cc(4, 5, 100 * FEMTO)
+    network.cg[16] = 1 / (2 * np.pi * 10e6 * 1e-3)
+    return network
+
+
+@pytest.mark.parametrize("band", [1, 2])
+def test_banked_reduction_gives_the_elements(band):
+    reduction = banked(band)
+    network, expected = reduction.network, expected_banked(band)
+    assert network.band == band
+    assert reduction.counts["switches"] == 8 and reduction.counts["holds"] == 8
+    assert reduction.counts["inverter"] == 2 and reduction.counts["bank_capacitors"] == 12
+    for name in ("r", "c", "cb", "ron", "roff", "rhold", "cg"):
+        assert np.allclose(getattr(network, name), getattr(expected, name), rtol=1e-9, atol=1e-24), name
+    assert set(network.cc) == set(expected.cc)
+    for key, value in expected.cc.items():
+        assert network.cc[key] == pytest.approx(value, rel=1e-9), key
+
+
+def test_banked_plates_come_from_topology():
+    topology = model_fit.core_topology(model_fit.read_subcircuit(CASES / "banked.spice", "ppf_rcpf"))
+    assert topology.names["net_40"] == 17 and topology.names["net_43"] == 20
+    assert topology.names["net_60"] == 25 and topology.names["net_63"] == 28
+    assert sorted(switch_width(kind) for kind in topology.kinds()) == ["16u", "80u", "80u"]
+    swapped = topology.plates["net_41"].devices
+    assert [classes for _, classes in swapped] == [("output", "band", "plate", "vdd"),
+                                                   ("plate", "complement", "vdd", "vdd")]
+
+
+# Loading moves the poles of the cascade but never its zeros, so each
+# stage's image zero shows alone. The switched-out bank is a shunt
+# from the input phase, so band 2's zeros are R times the fixed half;
+# in band 1 they are R times both halves, filled a little by Ron.
+def image_ratio(network, frequency):
+    wanted, image = model_fit.sequences(*model_fit.core_response(network, [frequency]))
+    return abs(image[0][0]) / abs(wanted[0][0])
+
+
+# The typed wiring of banked.spice is asymmetric on purpose, and an
+# unequal plate in band 2 is an unequal shunt, so it is taken out here.
+def symmetric(network):
+    network.cc = {}
+    network.cb[0, 0] = network.cb[0, 1]
+    for stage in (1, 3):
+        for phase in range(4):
+            network.cg[model_fit.bank_node(stage, phase)] = network.cg[model_fit.bank_node(stage, 3)]
+    return network
+
+
+def test_bank_sets_the_zeros_in_each_band():
+    resistance = np.array([2000.0, 3000.0, 4000.0])
+    fixed = np.array([1.35e-12, 0.9375e-12, 0.3375e-12])
+    bank = np.array([1.2e-12, 0.0, 0.3375e-12])
+
+    switched_out = symmetric(banked(2).network)
+    for stage in range(3):
+        assert image_ratio(switched_out, 1 / (2 * np.pi * resistance[stage] * fixed[stage])) < 1e-5
+
+    switched_in = symmetric(banked(1).network)
+    ideal = switched_in.copy()
+    ideal.ron[ideal.ron > 0] = 1e-6
+    for stage in (0, 2):
+        zero = 1 / (2 * np.pi * resistance[stage] * (fixed[stage] + bank[stage]))
+        assert 1e-5 < image_ratio(switched_in, zero) < 1e-3
+        assert image_ratio(ideal, zero) < 1e-6
+
+
+@pytest.mark.parametrize("old, new", [
+    ("X21 net_40 net_bb vdd    vdd", "X21 net_40 net_bb n_a0   vdd"),
+    ("X17 net_40 band   n_a0 ", "X17 net_40 net_bb n_a0 "),
+    ("X17 net_40 band   n_a0 ", "X17 net_40 band   ph0  "),
+    ("X9  ph270  net_40", "X9  ph0    net_40"),
+    ("X45 net_60 band   o0 ", "X45 net_60 band   q_b0 "),
+    ("X22 net_41 net_bb vdd    vdd sg13_lv_pmos w=0.15u l=6u\n", ""),
+    ("X53 net_bb band   vdd", "X53 net_bb vdd    vdd"),
+    ("X17 net_40 band   n_a0   vdd sg13_lv_pmos", "X17 net_40 band   n_a0   vdd sg13_hv_pmos"),
+    (" vss vdd band\n", " vss\n"),
+])
+def test_wrong_banked_core_fails(old, new, tmp_path):
+    text = (CASES / "banked.spice").read_text()
+    assert old in text
+    with pytest.raises(MeasureError):
+        banked(1, text.replace(old, new), tmp_path)
+
+
+@pytest.mark.parametrize("band, key, value", [
+    (1, "kk", 1 / 40 + 1e-4 + 90j * OMEGA * FEMTO),
+    (2, "kk", 1 / 20e6 + 60j * OMEGA * FEMTO),
+    (1, "ko", -1e-3 + 0j),
+    (2, "ko", 1 / 20e6 + 20j * OMEGA * FEMTO),
+    (1, "oo", 1 / 40 - 5j * OMEGA * FEMTO),
+])
+def test_wrong_bank_device_values_fail(band, key, value):
+    core = model_fit.read_subcircuit(CASES / "banked.spice", "ppf_rcpf")
+    banks = bank_values(core)
+    for kind in banks:
+        if switch_width(kind) == "80u":
+            banks[kind] = {number: dict(values) for number, values in banks[kind].items()}
+            banks[kind][band][key] = value
+    with pytest.raises(MeasureError):
+        model_fit.reduce_core(core, BANKED_DEVICES, band=band, banks=banks)
+
+
+def test_banked_core_needs_its_device_run():
+    core = model_fit.read_subcircuit(CASES / "banked.spice", "ppf_rcpf")
+    with pytest.raises(MeasureError, match="no device run"):
+        model_fit.reduce_core(core, BANKED_DEVICES, band=1)
+    with pytest.raises(MeasureError, match="band 3"):
+        model_fit.reduce_core(core, BANKED_DEVICES, band=3, banks=bank_values(core))
+
+
+# The banked network written out element by element, so ngspice solves
+# the banks without the model's own stamps.
+def banked_deck(network):
+    names = NAMES + [f"k{stage}_{phase}" for stage in range(1, 4) for phase in range(4)]
+    lines = ["banked core", "vcm cm 0 dc 0.95", "vdrive_i drive_i 0 dc 0 ac 1", "vdrive_q drive_q 0 dc 0 ac 0",
+             "e0 ph0 cm drive_i 0 0.5", "e180 ph180 cm drive_i 0 -0.5",
+             "e90 ph90 cm drive_q 0 0.5", "e270 ph270 cm drive_q 0 -0.5"]
+    for stage in range(1, 4):
+        for phase in range(4):
+            index = (stage - 1, phase)
+            start, end = model_fit.main_cap_nodes(stage, phase)
+            plate = names[model_fit.bank_node(stage, phase)]
+            lines += [f"r{stage}{phase} {names[node(stage - 1, phase)]} {names[end]} {network.r[index]:.12e}",
+                      f"c{stage}{phase} {names[start]} {names[end]} {network.c[index]:.12e}"]
+            if network.cb[index] == 0:
+                continue
+            lines.append(f"cb{stage}{phase} {names[start]} {plate} {network.cb[index]:.12e}")
+            if network.band == 1:
+                lines.append(f"rs{stage}{phase} {plate} {names[end]} {network.ron[index]:.12e}")
+            else:
+                lines += [f"rl{stage}{phase} {plate} {names[end]} {network.roff[index]:.12e}",
+                          f"rh{stage}{phase} {plate} 0 {network.rhold[index]:.12e}"]
+    for index, value in enumerate(network.cg):
+        if value and index != 16:
+            lines.append(f"cg{index} {names[index]} 0 {value:.12e}")
+    for number, ((a, b), value) in enumerate(network.cc.items()):
+        lines.append(f"cc{number} {names[a]} {names[b]} {value:.12e}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "ac dec 200 2e6 40e6",
+              "let out_i = v(o0) - v(o180)", "let out_q = v(o90) - v(o270)",
+              "wrdata model_core_port1.dat out_i out_q", "alter vdrive_i acmag=0", "alter vdrive_q acmag=1",
+              "ac dec 200 2e6 40e6", "let out_i = v(o0) - v(o180)", "let out_q = v(o90) - v(o270)",
+              "wrdata model_core_port2.dat out_i out_q", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("band", [1, 2])
+def test_banked_nodal_analysis_matches_ngspice(band, tmp_path):
+    network = banked(band).network
+    (tmp_path / "banked.sp").write_text(banked_deck(network))
+    done = subprocess.run(["ngspice", "-b", "banked.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    frequency, *block = model_fit.read_pair(tmp_path, "model_core")
+    model = model_fit.core_response(network, frequency)
+    for ours, theirs in zip(model, block):
+        assert np.max(np.abs(ours - theirs) / np.abs(theirs).max()) < 1e-6
+
+
+@pytest.mark.parametrize("band", [1, 2])
+def test_banked_parameter_file_round_trip(band, tmp_path):
+    network = ported(banked(band).network)
+    model_fit.write_parameters(tmp_path / "model.params", network)
+    back = model_fit.read_parameters(tmp_path / "model.params")
+    assert back.band == band
+    for name in ("r", "c", "cb", "ron", "roff", "rhold", "cg"):
+        assert np.allclose(getattr(back, name), getattr(network, name), rtol=1e-11, atol=0), name
+    text = (tmp_path / "model.params").read_text()
+    assert text.startswith(f"band 0 0 {band:.12e}\n")
+    assert ("ron 1 0 " in text) == (band == 1)
+    assert ("rhold 3 3 " in text) == (band == 2)
+
+
+@pytest.mark.parametrize("band, edit", [
+    (1, lambda text: text + "roff 1 0 1.000000000000e+07\n"),
+    (2, lambda text: text + "ron 1 0 4.000000000000e+01\n"),
+    (2, lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("rhold 3 2")) + "\n"),
+    (1, lambda text: text.replace("band 0 0 1.000000000000e+00", "band 0 0 3.000000000000e+00")),
+    (1, lambda text: text.replace("ron 1 2 4.000000000000e+01", "ron 1 2 0.000000000000e+00")),
+    (1, lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("band ")) + "\n"),
+    (1, lambda text: text.replace("cc 4 5 ", "cc 4 29 ")),
+])
+def test_bad_banked_parameter_file_fails(band, edit, tmp_path):
+    path = tmp_path / "model.params"
+    model_fit.write_parameters(path, ported(banked(band).network))
+    text = path.read_text()
+    changed = edit(text)
+    assert changed != text
+    path.write_text(changed)
+    with pytest.raises(MeasureError):
+        model_fit.read_parameters(path)
+
+
+# ------------------------------------------------------------------
 # Block results
 # ------------------------------------------------------------------
 
@@ -429,3 +693,39 @@ def test_short_raw_file_fails(tmp_path):
     (tmp_path / "b.raw").write_text("garbage\n")
     with pytest.raises(MeasureError):
         model_bench.read_ascii_raw(tmp_path / "b.raw")
+
+
+def test_bank_fixtures_follow_the_band():
+    kinds = model_fit.core_topology(model_fit.read_subcircuit(CASES / "banked.spice", "ppf_rcpf")).kinds()
+    lines = model_bench.bank_fixtures(kinds)
+    assert len(lines) == len(kinds) * 2 * 2 * 8
+    stage1 = kinds.index(next(kind for kind in kinds if ("sg13_lv_pmos", (("l", "0.13u"), ("ng", "8"), ("w", "80u")),
+                                                        ("plate", "band", "output", "vdd")) in kind))
+    for band, on, off in ((1, "0", "{vdd}"), (2, "{vdd}", "0")):
+        tag = f"b{stage1}_{band}_plate"
+        assert f"v{tag}_plate {tag}_drive 0 dc 0 ac 1" in lines
+        assert f"c{tag}_plate {tag}_drive {tag}_plate 1" in lines
+        assert f"v{tag}_output {tag}_output 0 dc {{vcm}} ac 0" in lines
+        assert f"v{tag}_band {tag}_band 0 dc {on}" in lines
+        assert f"v{tag}_complement {tag}_complement 0 dc {off}" in lines
+        switch = next(line for line in lines if line.startswith(f"x{tag}_") and "ng=8" in line)
+        assert switch.split()[1:5] == [f"{tag}_plate", f"{tag}_band", f"{tag}_output", f"{tag}_vdd"]
+        tag = f"b{stage1}_{band}_output"
+        assert f"v{tag}_plate {tag}_drive 0 dc 0 ac 0" in lines
+        assert f"v{tag}_output {tag}_output 0 dc {{vcm}} ac 1" in lines
+
+
+def test_bank_admittances_from_the_device_run():
+    kind = (("sg13_lv_pmos", (("w", "16u"),), ("plate", "band", "output", "vdd")),)
+    vectors = {}
+    for band, (kk, ko, oo) in ((1, (2e-3 + 1e-7j, 1.9e-3 - 1e-9j, 2.1e-3 + 2e-7j)), (2, (5e-7 + 1e-6j, 1e-8 + 0j, 1e-8 + 5e-7j))):
+        vectors[f"i(vb0_{band}_plate_plate)"] = np.array([-kk])
+        vectors[f"vb0_{band}_plate_output#branch"] = np.array([ko])
+        vectors[f"i(vb0_{band}_output_output)"] = np.array([-oo])
+    banks = model_bench.bank_admittances(vectors, [kind])
+    assert banks[kind][1]["kk"] == pytest.approx(2e-3 + 1e-7j)
+    assert banks[kind][1]["ko"] == pytest.approx(1.9e-3 - 1e-9j)
+    assert banks[kind][2]["oo"] == pytest.approx(1e-8 + 5e-7j)
+    del vectors["vb0_2_plate_output#branch"]
+    with pytest.raises(MeasureError):
+        model_bench.bank_admittances(vectors, [kind])
