@@ -73,9 +73,22 @@ def test_drawn_cell_has_no_wire_load(cell):
     assert loads == [], f"{cell}: wire loads {loads} left in a drawn cell"
 
 
-def test_rcpf_holds_twelve_resistors_and_capacitors():
+def test_rcpf_holds_its_stages_banks_and_switches():
     models = sorted(split(fields)[1] for fields in instances("ppf_rcpf"))
-    assert models == ["cap_cmim"] * 12 + ["rppd"] * 12
+    assert models == ["cap_cmim"] * 24 + ["rppd"] * 12 + ["sg13_lv_nmos"] + ["sg13_lv_pmos"] * 25
+
+
+# Each bank is exactly its fixed half, so the units stay equal, and
+# joins its stage output through a switch whose gate is band.
+def test_rcpf_bank_equals_its_fixed_half():
+    devices = {fields[0]: fields for fields in instances("ppf_rcpf")}
+    for stage in (1, 2, 3):
+        for phase in range(4):
+            fixed, bank = devices[f"XC{stage}{phase}"], devices[f"XCB{stage}{phase}"]
+            assert fixed[1] == bank[1], f"C{stage}{phase}: bank and fixed half on different inputs"
+            assert sorted(fixed[4:]) == sorted(bank[4:]), f"C{stage}{phase}: bank differs from its fixed half"
+            switch = devices[f"XMS{stage}{phase}"]
+            assert switch[1] == bank[2] and switch[3] == fixed[2] and switch[2] == "band"
 
 
 def test_top_level_instantiates_leaves_without_m():
