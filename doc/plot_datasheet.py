@@ -31,7 +31,12 @@ CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red",
            "fast_cold": "tab:cyan", "fast_hot": "tab:orange"}
 SAMPLES = 30
-BAND    = superposition.BAND
+
+# band: bench, judged span, mismatch spot, file suffix
+BANDS   = {
+    1: ("ac",  superposition.BAND, 10e6, ""),
+    2: ("ac2", (14e6, 28e6),       20e6, "_band2"),
+}
 
 
 def figure():
@@ -68,46 +73,51 @@ def worse_rejection(folder):
     return frequency, np.minimum(rejection_db(wanted[0], image[0]), rejection_db(wanted[1], image[1])), wanted
 
 
-def plot_rejection(run, label, out):
+def plot_rejection(run, label, out, band=1):
+    bench, limits, spot, name = BANDS[band]
     fig, axes = figure()
     for sample in range(1, SAMPLES + 1):
-        frequency, irr, _ = worse_rejection(folder_of(run, "ac", f"tt_sample_{sample}"))
+        frequency, irr, _ = worse_rejection(folder_of(run, bench, f"tt_sample_{sample}"))
         axes.semilogx(frequency / 1e6, irr, color="0.7", linewidth=0.6,
                       label=f"tt, {SAMPLES} mismatch samples" if sample == 1 else None)
     for corner in CORNERS:
-        frequency, irr, _ = worse_rejection(folder_of(run, "ac", corner))
+        frequency, irr, _ = worse_rejection(folder_of(run, bench, corner))
         axes.semilogx(frequency / 1e6, irr, color=COLOURS[corner], linewidth=1.2, label=corner)
-    axes.plot([BAND[0] / 1e6, BAND[1] / 1e6], [32, 32], color="tab:green", linewidth=2, label="limit, 32 dB")
-    axes.plot([10], [28], marker="v", color="tab:green", linestyle="none", label="mismatch limit, 28 dB")
+    axes.plot([limits[0] / 1e6, limits[1] / 1e6], [32, 32], color="tab:green", linewidth=2, label="limit, 32 dB")
+    axes.plot([spot / 1e6], [28], marker="v", color="tab:green", linestyle="none", label="mismatch limit, 28 dB")
     axes.set_xlim(1, 40)
     axes.set_ylim(0, 100)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Image rejection, worse port (dB)")
-    axes.set_title(f"Image rejection, {label}, {source(run, 'ac')}", fontsize=9)
+    axes.set_title(f"Image rejection, band {band}, {label}, {source(run, bench)}", fontsize=9)
     axes.legend(fontsize=7, loc="lower center", ncol=3)
-    save(fig, out / "datasheet_irr.png")
+    save(fig, out / f"datasheet_irr{name}.png")
 
 
-def plot_gain(run, label, out):
+def plot_gain(run, label, out, band=1):
+    bench, limits, _, name = BANDS[band]
     fig, axes = figure()
     for corner in CORNERS:
-        frequency, _, wanted = worse_rejection(folder_of(run, "ac", corner))
+        frequency, _, wanted = worse_rejection(folder_of(run, bench, corner))
         axes.semilogx(frequency / 1e6, gain_db(wanted[0]), color=COLOURS[corner], linewidth=1.2,
                       label=f"{corner}")
         axes.semilogx(frequency / 1e6, gain_db(wanted[1]), color=COLOURS[corner], linewidth=0.8, linestyle="--")
+    span = [limits[0] / 1e6, limits[1] / 1e6]
     for level in (-3, 3):
-        axes.plot([BAND[0] / 1e6, BAND[1] / 1e6], [level, level], color="tab:green", linewidth=2,
-                  label="limits, 7 to 14 MHz" if level == 3 else None)
-    for level in (-0.5, 2):
-        axes.plot([BAND[0] / 1e6, BAND[1] / 1e6], [level, level], color="tab:green", linewidth=1,
-                  linestyle=":", label="own rows, -0.5 and +2 dB" if level == 2 else None)
+        axes.plot(span, [level, level], color="tab:green", linewidth=2,
+                  label=f"limits, {span[0]:.0f} to {span[1]:.0f} MHz" if level == 3 else None)
+    if band == 1:
+        for level in (-0.5, 2):
+            axes.plot(span, [level, level], color="tab:green", linewidth=1,
+                      linestyle=":", label="own rows, -0.5 and +2 dB" if level == 2 else None)
     axes.set_xlim(1, 40)
     axes.set_ylim(-6, 4)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Passband gain (dB)")
-    axes.set_title(f"Passband gain, port 1 solid, port 2 dashed, {label}, {source(run, 'ac')}", fontsize=9)
+    axes.set_title(f"Passband gain, band {band}, port 1 solid, port 2 dashed, {label}, {source(run, bench)}",
+                   fontsize=9)
     axes.legend(fontsize=7, loc="lower center", ncol=3)
-    save(fig, out / "datasheet_gain.png")
+    save(fig, out / f"datasheet_gain{name}.png")
 
 
 # ------------------------------------------------------------------
@@ -342,8 +352,9 @@ def measure(argv):
     if not out.is_dir():
         raise MeasureError(f"{out}: not a folder")
 
-    plot_rejection(run, label, out)
-    plot_gain(run, label, out)
+    for band in BANDS:
+        plot_rejection(run, label, out, band)
+        plot_gain(run, label, out, band)
     plot_noise(run, label, out)
     plot_thd(run, label, out)
     plot_startup(run, label, out)
