@@ -7,12 +7,12 @@ import sys
 
 import numpy as np
 
+import bands
 import datafile
 import harmonics
 from datafile import MeasureError
 from superposition import PHASE_SLACK, gain_db, rejection_db, sequences, wrapped_deg
 
-FREQUENCY = 10e6
 PERIODS   = 8
 HIGHEST   = 9
 PASSBAND  = 0.0
@@ -61,15 +61,18 @@ def dead_outputs(gains, passbands, window):
 def measure(argv):
     parser = datafile.ArgumentParser(prog="function_irr.py")
     parser.add_argument("rundir")
-    parser.add_argument("--freq", type=float, default=FREQUENCY)
+    tone_options = parser.add_mutually_exclusive_group()
+    bands.add_option(tone_options)
+    tone_options.add_argument("--freq", type=float, help="tone frequency in Hz, in place of the band's spot")
     parser.add_argument("--passband-db", type=float, default=PASSBAND)
     options = parser.parse_args(argv)
-    if not options.freq > 0:
+    frequency = bands.tone(options)
+    if not frequency > 0:
         raise MeasureError("--freq must be positive")
     folder = datafile.run_folder(options.rundir)
 
-    t11, t21 = port_transfers(folder / "function_port1.dat", options.freq)
-    t12, t22 = port_transfers(folder / "function_port2.dat", options.freq)
+    t11, t21 = port_transfers(folder / "function_port1.dat", frequency)
+    t12, t22 = port_transfers(folder / "function_port2.dat", frequency)
     wanted, gains, rejections = sequence_figures(t11, t21, t12, t22)
     phase = float(wrapped_deg(wanted[1] / wanted[0]))
 

@@ -7,11 +7,11 @@ import sys
 
 import numpy as np
 
+import bands
 import datafile
 import harmonics
 from datafile import MeasureError
 
-FREQUENCY = 10e6
 PERIODS   = 16
 
 # Groups held to the headroom rule. The followers are printed for the
@@ -34,13 +34,18 @@ def margins_by_group(table):
 def measure(argv):
     parser = datafile.ArgumentParser(prog="headroom.py")
     parser.add_argument("rundir")
-    parser.add_argument("--freq", type=float, default=FREQUENCY)
+    tone_options = parser.add_mutually_exclusive_group()
+    bands.add_option(tone_options)
+    tone_options.add_argument("--freq", type=float, help="tone frequency in Hz, in place of the band's spot")
     options = parser.parse_args(argv)
+    frequency = bands.tone(options)
+    if not frequency > 0:
+        raise MeasureError("--freq must be positive")
     folder = datafile.run_folder(options.rundir)
 
     table = datafile.read_table(folder / "headroom.dat")
     time = datafile.increasing_scale(table, "time")
-    window = harmonics.last_periods(time, options.freq, PERIODS, 1, table.path)
+    window = harmonics.last_periods(time, frequency, PERIODS, 1, table.path)
 
     groups = margins_by_group(table)
     missing = [group for group in RULED if group not in groups]

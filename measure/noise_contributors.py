@@ -8,10 +8,11 @@ import sys
 
 import numpy as np
 
+import bands
 import datafile
 from datafile import MeasureError
 
-SPOTS     = (10e6, 20e6)
+SPOTS     = (bands.BANDS[1].spot, bands.BANDS[2].spot)
 TOLERANCE = 1e-3
 
 # First instance below the DUT, and the block it belongs to
@@ -163,7 +164,8 @@ def measure(argv):
     parser = datafile.ArgumentParser(prog="noise_contributors.py")
     parser.add_argument("rundir")
     parser.add_argument("--table", type=int, metavar="DEVICES",
-                        help="print an RST table at 10 MHz with this many devices a block, not figures")
+                        help="print an RST table at the band's spot with this many devices a block, not figures")
+    bands.add_option(parser)
     options = parser.parse_args(argv)
     folder = datafile.run_folder(options.rundir)
     names, values = read_raw(folder / "noise_contrib.raw")
@@ -172,15 +174,16 @@ def measure(argv):
             raise MeasureError(f"{folder / 'noise_contrib.raw'}: no variable {needed}")
 
     if options.table is not None:
-        devices, total = contributors(names, values, SPOTS[0])
-        print(rst_table(devices, total, SPOTS[0], options.table))
+        spot = bands.BANDS[options.band].spot
+        devices, total = contributors(names, values, spot)
+        print(rst_table(devices, total, spot, options.table))
         return 0
 
     figures = []
     for frequency in SPOTS:
         devices, total = contributors(names, values, frequency)
         sums = block_sums(devices)
-        tag = f"{frequency / 1e6:g}m"
+        tag = bands.tag(frequency)
         for block in sorted(set(sums) - {"bench"}):
             figures.append((f"noise_{block}_{tag}_nv", sums[block]))
         figures.append((f"noise_total_{tag}_nv", total))

@@ -8,12 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
+import bands
 import datafile
 from datafile import MeasureError
 
-BAND        = (7e6, 14e6)
+BAND        = bands.BANDS[1].edges
 SWEEP       = (1e6, 40e6)
-SPOT        = 10e6
+SPOT        = bands.BANDS[1].spot
 BAND_POINTS = 5
 PHASE_SLACK = 30.0
 
@@ -145,16 +146,17 @@ def analyse(frequency, t11, t21, t12, t22, band=BAND, spot=SPOT, reference=None)
     wanted, image = sequences(*band_t)
     spot_wanted, spot_image = sequences(*spot_t)
 
+    irr_spot = f"irr_{bands.tag(spot)}"
     result = {"points": points}
     for port in (0, 1):
         label = f"port{port + 1}"
         result[f"irr_min_{label}_db"] = float(np.min(rejection_db(wanted[port], image[port])))
-        result[f"irr_10m_{label}_db"] = float(rejection_db(spot_wanted[port], spot_image[port])[0])
+        result[f"{irr_spot}_{label}_db"] = float(rejection_db(spot_wanted[port], spot_image[port])[0])
         result[f"gain_min_{label}_db"] = float(np.min(gain_db(wanted[port])))
         result[f"gain_max_{label}_db"] = float(np.max(gain_db(wanted[port])))
 
     result["irr_min_db"] = min(result["irr_min_port1_db"], result["irr_min_port2_db"])
-    result["irr_10m_db"] = min(result["irr_10m_port1_db"], result["irr_10m_port2_db"])
+    result[f"{irr_spot}_db"] = min(result[f"{irr_spot}_port1_db"], result[f"{irr_spot}_port2_db"])
     result["gain_min_db"] = min(result["gain_min_port1_db"], result["gain_min_port2_db"])
     result["gain_max_db"] = max(result["gain_max_port1_db"], result["gain_max_port2_db"])
 
@@ -188,12 +190,17 @@ def phase_violation(result):
             f"{result['points'][worst] / 1e6:.3g} MHz, outside 90 +- {PHASE_SLACK:.0f} degrees")
 
 
-FIGURES = (
-    "irr_min_db", "irr_10m_db", "gain_min_db", "gain_max_db", "out_phase_deg",
-    "irr_min_port1_db", "irr_min_port2_db", "irr_10m_port1_db", "irr_10m_port2_db",
-    "gain_min_port1_db", "gain_max_port1_db", "gain_min_port2_db", "gain_max_port2_db",
-    "out_phase_min_deg", "out_phase_max_deg",
-)
+def figure_names(spot=SPOT):
+    irr_spot = f"irr_{bands.tag(spot)}"
+    return (
+        "irr_min_db", f"{irr_spot}_db", "gain_min_db", "gain_max_db", "out_phase_deg",
+        "irr_min_port1_db", "irr_min_port2_db", f"{irr_spot}_port1_db", f"{irr_spot}_port2_db",
+        "gain_min_port1_db", "gain_max_port1_db", "gain_min_port2_db", "gain_max_port2_db",
+        "out_phase_min_deg", "out_phase_max_deg",
+    )
+
+
+FIGURES = figure_names()
 
 FIT_FIGURES = (
     "fit_amp_pct", "fit_phase_deg", "fit_residual_pct",
@@ -205,7 +212,9 @@ def measure(argv):
     parser = datafile.ArgumentParser(prog="superposition.py")
     parser.add_argument("rundir")
     parser.add_argument("--reference", metavar="DIR")
+    bands.add_option(parser)
     options = parser.parse_args(argv)
+    band = bands.BANDS[options.band]
     folder = datafile.run_folder(options.rundir)
 
     frequency, t11, t21, t12, t22 = read_ac_pair(folder, sweep=SWEEP)
@@ -213,12 +222,12 @@ def measure(argv):
     # The stimulus fit needs another response of the same filter. The ac
     # bench drives exact unit sources and has none, so it prints no fit.
     reference = None
-    names = FIGURES
+    names = figure_names(band.spot)
     if options.reference is not None:
-        reference = read_ac_pair(datafile.run_folder(options.reference), sweep=BAND)
-        names = FIGURES + FIT_FIGURES
+        reference = read_ac_pair(datafile.run_folder(options.reference), sweep=band.edges)
+        names += FIT_FIGURES
 
-    result = analyse(frequency, t11, t21, t12, t22, reference=reference)
+    result = analyse(frequency, t11, t21, t12, t22, band=band.edges, spot=band.spot, reference=reference)
     datafile.print_figures([(name, result[name]) for name in names])
 
     # A reversed Q output is reported here and failed by the output

@@ -8,11 +8,12 @@ import sys
 
 import numpy as np
 
+import bands
 import datafile
 import harmonics
 from datafile import MeasureError
 
-FREQUENCY = 10e6
+FREQUENCY = bands.BANDS[1].spot
 PERIODS   = 16
 HIGHEST   = 9
 
@@ -37,11 +38,14 @@ def figure_name(signal):
 def measure(argv):
     parser = datafile.ArgumentParser(prog="thd.py")
     parser.add_argument("rundir")
-    parser.add_argument("--freq", type=float, default=FREQUENCY)
+    tone_options = parser.add_mutually_exclusive_group()
+    bands.add_option(tone_options)
+    tone_options.add_argument("--freq", type=float, help="tone frequency in Hz, in place of the band's spot")
     parser.add_argument("--signals", nargs="+", default=["out_i", "out_q"])
     parser.add_argument("--beside", nargs="+", default=[])
     options = parser.parse_args(argv)
-    if not options.freq > 0:
+    frequency = bands.tone(options)
+    if not frequency > 0:
         raise MeasureError("--freq must be positive")
     signals = options.signals + options.beside
     names = [figure_name(signal) for signal in signals]
@@ -51,12 +55,12 @@ def measure(argv):
 
     table = datafile.read_table(folder / "thd.dat", min_rows=2)
     time = datafile.increasing_scale(table, "time")
-    window = harmonics.last_periods(time, options.freq, PERIODS, HIGHEST, table.path)
+    window = harmonics.last_periods(time, frequency, PERIODS, HIGHEST, table.path)
 
     result = {}
     for signal in signals:
         values = table.real(signal)
-        result[signal] = thd_dbc(time[window], values[window], options.freq, f"{table.path}: {signal}")
+        result[signal] = thd_dbc(time[window], values[window], frequency, f"{table.path}: {signal}")
 
     figures = [("thd_dbc", max(result[signal] for signal in options.signals))]
     figures += [(name, result[signal]) for name, signal in zip(names, signals)]

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_function_irr.py: transient image rejection at 10 MHz
+# test_function_irr.py: transient image rejection of a tone
 # ------------------------------------------------------------------
 
 import numpy as np
@@ -35,12 +35,12 @@ def transfers(factor1, factor2, level_db=0.0, level2_db=None):
 
 # Ten periods at 0.5 ns, the first two carrying a start-up tail and the
 # outputs a little second harmonic and offset.
-def write_port(path, out_i_gain, out_q_gain, periods=10, phase=0.4):
+def write_port(path, out_i_gain, out_q_gain, periods=10, phase=0.4, frequency=FREQUENCY):
     step = 0.5e-9
-    time = step * np.arange(int(round(periods / FREQUENCY / step)) + 1)
-    omega = 2 * np.pi * FREQUENCY
+    time = step * np.arange(int(round(periods / frequency / step)) + 1)
+    omega = 2 * np.pi * frequency
     carrier = SOURCE * np.exp(1j * (omega * time + phase))
-    tail = np.where(time < 2 / FREQUENCY, 0.05 * np.exp(-time / 50e-9), 0.0)
+    tail = np.where(time < 2 / frequency, 0.05 * np.exp(-time / 50e-9), 0.0)
     signals = [("src", carrier.real)]
     for name, gain in (("out_i", out_i_gain), ("out_q", out_q_gain)):
         wave = (gain * carrier).real + 0.6 + tail + 1e-4 * np.cos(2 * omega * time)
@@ -48,9 +48,9 @@ def write_port(path, out_i_gain, out_q_gain, periods=10, phase=0.4):
     datafile.write_table(path, "time", time, signals)
 
 
-def write_run(folder, t11, t21, t12, t22, periods=10):
-    write_port(folder / "function_port1.dat", t11, t21, periods)
-    write_port(folder / "function_port2.dat", t12, t22, periods, phase=-1.1)
+def write_run(folder, t11, t21, t12, t22, periods=10, frequency=FREQUENCY):
+    write_port(folder / "function_port1.dat", t11, t21, periods, frequency=frequency)
+    write_port(folder / "function_port2.dat", t12, t22, periods, phase=-1.1, frequency=frequency)
 
 
 @pytest.mark.parametrize("worse", [1, 2])
@@ -130,3 +130,48 @@ def test_missing_file_fails(tmp_path, capsys):
     code, figures, error = run(capsys, tmp_path)
     assert code != 0 and figures == {}
     assert "function_port2.dat: file not found" in error
+
+
+# ------------------------------------------------------------------
+# Band 2 at 20 MHz
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("worse", [1, 2])
+def test_band2_worse_port(tmp_path, capsys, worse):
+    bad, good = factor(1.0, 1.0), factor(1.0, 0.0)
+    factors = (bad, good) if worse == 1 else (good, bad)
+    write_run(tmp_path, *transfers(*factors), frequency=20e6)
+    code, figures, _ = run(capsys, tmp_path, "--band", "2")
+    assert code == 0
+    assert figures["irr_db"] == pytest.approx(39.96, abs=0.01)
+    assert figures[f"irr_port{worse}_db"] == pytest.approx(39.96, abs=0.01)
+    assert figures[f"irr_port{3 - worse}_db"] == pytest.approx(46.06, abs=0.01)
+    assert figures["function_phase_deg"] == pytest.approx(90.0, abs=1.0)
+
+
+# Eight periods of 20 MHz are 0.4 us, so a 0.45 us record serves band 2
+# and is short of the 0.8 us that band 1 needs
+def test_band2_window(tmp_path, capsys):
+    write_run(tmp_path, *transfers(factor(0.0, 0.5), factor(0.0, 0.5), -2.0), periods=9, frequency=20e6)
+    code, figures, _ = run(capsys, tmp_path, "--band", "2")
+    assert code == 0
+    assert figures["function_gain_db"] == pytest.approx(-2.0, abs=0.01)
+
+    code, figures, error = run(capsys, tmp_path)
+    assert code != 0 and figures == {}
+    assert "8 needed" in error
+
+
+def test_band2_dead_circuit_gives_no_irr(tmp_path, capsys):
+    write_run(tmp_path, *transfers(factor(1.0, 1.0), factor(1.0, 0.0), level_db=-30.0), frequency=20e6)
+    code, figures, error = run(capsys, tmp_path, "--band", "2")
+    assert code != 0
+    assert "irr_db" not in figures
+    assert "port 1 wanted tone is -30.0 dB, 30.0 dB below" in error
+
+
+def test_band_and_frequency_together_fail(tmp_path, capsys):
+    write_run(tmp_path, *transfers(factor(1.0, 1.0), factor(1.0, 0.0)), frequency=20e6)
+    code, figures, error = run(capsys, tmp_path, "--band", "2", "--freq", "20e6")
+    assert code != 0 and figures == {}
+    assert error.startswith("error: ") and "not allowed" in error

@@ -20,11 +20,11 @@ def run(capsys, folder, *options):
 # Every margin swings 20 mV about its level at the tone frequency. The
 # first 4 of 20 periods hold a deep dip that the analysed window of the
 # last 16 periods must not see.
-def write_record(folder, levels, periods=20, samples=50, dip=None):
-    step = 1 / FREQUENCY / samples
+def write_record(folder, levels, periods=20, samples=50, dip=None, frequency=FREQUENCY, dip_periods=(0, 4)):
+    step = 1 / frequency / samples
     time = step * np.arange(periods * samples + 1)
-    swing = 0.02 * np.sin(2 * np.pi * FREQUENCY * time)
-    early = time < 4 / FREQUENCY
+    swing = 0.02 * np.sin(2 * np.pi * frequency * time)
+    early = (time >= dip_periods[0] / frequency) & (time < dip_periods[1] / frequency)
     vectors = []
     for group, count in GROUPS.items():
         for index in range(count):
@@ -63,6 +63,37 @@ def test_dip_before_the_window_is_ignored(tmp_path, capsys):
     code, figures, _ = run(capsys, tmp_path)
     assert code == 0
     assert figures["headroom_tail_mv"] == pytest.approx(280.0, abs=0.5)
+
+
+# ------------------------------------------------------------------
+# Band 2 at 20 MHz
+# ------------------------------------------------------------------
+
+# 40 periods of 20 MHz with a dip in periods 20 to 22. Band 2's window
+# (the last 16 periods, 0.8 us) misses it, while 16 periods of 10 MHz
+# (1.6 us) would hold it.
+@pytest.mark.parametrize("band, tail_mv", [("2", 280.0), ("1", -500.0)])
+def test_band2_window(tmp_path, capsys, band, tail_mv):
+    write_record(tmp_path, {("pair", 1): 0.09}, periods=40, dip=("tail", 0), frequency=20e6, dip_periods=(20, 22))
+    code, figures, _ = run(capsys, tmp_path, "--band", band)
+    assert code == 0
+    assert figures["headroom_tail_mv"] == pytest.approx(tail_mv, abs=0.5)
+    assert figures["headroom_pair_mv"] == pytest.approx(70.0, abs=0.5)
+    assert figures["headroom_mv"] == pytest.approx(min(70.0, tail_mv), abs=0.5)
+
+
+def test_band2_short_record_fails(tmp_path, capsys):
+    write_record(tmp_path, {}, periods=15, frequency=20e6)
+    code, figures, error = run(capsys, tmp_path, "--band", "2")
+    assert code != 0 and figures == {}
+    assert "15.00 periods of 2e+07 Hz, 16 needed" in error
+
+
+def test_band_and_frequency_together_fail(tmp_path, capsys):
+    write_record(tmp_path, {}, frequency=20e6)
+    code, figures, error = run(capsys, tmp_path, "--band", "2", "--freq", "10e6")
+    assert code != 0 and figures == {}
+    assert error.startswith("error: ") and "not allowed" in error
 
 
 def test_common_modes(tmp_path, capsys):

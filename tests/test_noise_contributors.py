@@ -131,3 +131,29 @@ def test_missing_spot():
     names, values = load()
     with pytest.raises(MeasureError, match="no noise point"):
         noise_contributors.contributors(names, values, 14e6)
+
+
+# ------------------------------------------------------------------
+# Band 2: the table at 20 MHz
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("band, spot", [("1", "10"), ("2", "20")])
+def test_table_at_band_spot(capsys, band, spot):
+    code = noise_contributors.main([str(ROOT / "tests" / "cases" / "one_stage_20m"), "--table", "1", "--band", band])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert out.startswith(f"Noise at {spot} MHz referred to the driven port")
+    assert "   * - Total\n     - 10.3\n" in out
+
+
+# The 20 MHz section's devices give 6.51 and 5.15 nV/rtHz at the output,
+# and both refer to 7.28 nV/rtHz each
+def test_band2_case_figures(capsys):
+    code, figures, _ = run_main(noise_contributors.main, capsys, ROOT / "tests" / "cases" / "one_stage_20m")
+    assert code == 0
+    assert figures == {"noise_total_10m_nv": pytest.approx(TOTAL, rel=1e-3),
+                       "noise_total_20m_nv": pytest.approx(TOTAL, rel=1e-3)}
+    names, values = load(ROOT / "tests" / "cases" / "one_stage_20m")
+    for frequency in noise_contributors.SPOTS:
+        devices, _ = noise_contributors.contributors(names, values, frequency)
+        assert dict(devices)["onoise_r0"] == pytest.approx(EACH, rel=1e-3)

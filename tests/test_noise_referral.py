@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_noise_referral.py: input-referred noise at 10 MHz
+# test_noise_referral.py: input-referred noise at the band's spot
 # ------------------------------------------------------------------
 
 import shutil
@@ -112,3 +112,56 @@ def test_sweep_short_of_spot_fails(tmp_path, capsys):
     code, figures, error = run(capsys, folder)
     assert code != 0 and figures == {}
     assert "does not reach" in error
+
+
+# ------------------------------------------------------------------
+# Band 2, referred at 20 MHz
+# ------------------------------------------------------------------
+
+# The direct referral is sqrt(8kTR) at every frequency, while the
+# coherent one is sqrt(8kTR)/(1 + wRC). The 20 MHz section is at its
+# pole at 20 MHz and at wRC = 0.5 at 10 MHz, and the 10 MHz section is
+# at wRC = 2 at 20 MHz.
+@pytest.mark.parametrize("case, band, coherent", [
+    ("one_stage_20m", "2", COHERENT),
+    ("one_stage_20m", "1", DIRECT / 1.5),
+    ("one_stage", "2", DIRECT / 3),
+])
+def test_band_spot(capsys, case, band, coherent):
+    code, figures, _ = run(capsys, CASES / case, "--band", band)
+    assert code == 0
+    assert figures["noise_nv"] == pytest.approx(DIRECT, rel=0.005)
+    assert figures["noise_coherent_nv"] == pytest.approx(coherent, rel=0.005)
+
+
+@pytest.mark.parametrize("worse", [1, 2])
+def test_band2_worse_port(tmp_path, capsys, worse):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "one_stage_20m", folder)
+    scale_noise(folder, worse, 1.5)
+    code, figures, _ = run(capsys, folder, "--band", "2")
+    assert code == 0
+    assert figures["noise_nv"] == pytest.approx(1.5 * DIRECT, rel=0.005)
+    assert figures[f"noise_port{worse}_nv"] == pytest.approx(1.5 * DIRECT, rel=0.005)
+    assert figures[f"noise_port{3 - worse}_nv"] == pytest.approx(DIRECT, rel=0.005)
+
+
+# A noise sweep that stops at 15 MHz serves band 1 and fails band 2
+def test_band2_sweep_short_of_spot_fails(tmp_path, capsys):
+    folder = copy_case(tmp_path)
+    path = folder / "noise_port2.dat"
+    table = datafile.read_table(path)
+    keep = table.real("frequency") < 15e6
+    datafile.write_table(path, "frequency", table.real("frequency")[keep],
+                         [("onoise_spectrum", table.real("onoise_spectrum")[keep])])
+    code, _, _ = run(capsys, folder)
+    assert code == 0
+    code, figures, error = run(capsys, folder, "--band", "2")
+    assert code != 0 and figures == {}
+    assert "does not reach 2e+07" in error
+
+
+def test_unknown_band_fails(capsys):
+    code, figures, error = run(capsys, CASES / "one_stage", "--band", "0")
+    assert code != 0 and figures == {}
+    assert error.startswith("error: ") and "--band" in error

@@ -22,6 +22,7 @@ FULL_RUN = ROOT / "tests" / "cases" / "signoff_run"
 CONFIG   = "signoff/polyphase.toml"
 SPECS    = {spec["name"]: spec for spec in load_config(CONFIG)["specs"]}
 KNOWN    = [label for _, label, _ in results_table.ROWS]
+BAND2    = ("irr_band2", "irr_mismatch2", "gain2_low", "gain2_high", "thd2", "noise2", "function2")
 
 
 def limits(spec):
@@ -127,6 +128,43 @@ def test_unknown_row_is_appended_under_its_name(tmp_path):
     _, body = table([run], config)
     assert [line[0] for line in body] == KNOWN + ["ripple"]
     assert body[-1] == ["ripple", "at most 0.5 dB", "0.48", "met on the schematic"]
+
+
+# Band 2's benches run beside band 1's, as make results runs them, and
+# their rows follow band 1's
+def test_band2_rows(tmp_path):
+    ac = write_run(tmp_path / "ac", [("irr_band", [("tt", 44.8925)], "met on the schematic")])
+    ac2 = write_run(tmp_path / "ac2", [
+        ("irr_band2", [("tt", 44.998)], "met on the schematic"),
+        ("irr_mismatch2", [("tt sample 1", 58.31), ("tt sample 19", 54.2117), ("tt sample 30", 61.7)],
+         "met on the schematic"),
+        ("gain2_low", [("tt", 0.892857)], "met on the schematic"),
+        ("gain2_high", [("tt", 1.41191)], "met on the schematic"),
+    ])
+    thd2 = write_run(tmp_path / "thd2", [("thd2", [("tt", -54.7534)], "met on the schematic")])
+    noise2 = write_run(tmp_path / "noise2", [("noise2", [("tt", 25.8813)], "met on the schematic")])
+    function2 = write_run(tmp_path / "function2", [("function2", [("tt", 64.7365)], "missed on the schematic")])
+    header, body = table([ac, ac2, thd2, noise2, function2])
+    assert header == ["Row", "Limit", "tt", "Status"]
+    assert [line[0] for line in body] == KNOWN
+    labels = [label for name, label, _ in results_table.ROWS if name in BAND2]
+    assert KNOWN.index(labels[0]) > KNOWN.index("Image rejection, 7 to 14 MHz")
+    assert [row_of(body, label)[1:] for label in labels] == [
+        ["at least 32 dB", "45.00", "met on the schematic"],
+        ["at least 28 dB", "54.21", "met on the schematic"],
+        ["at least -3 dB", "0.89", "met on the schematic"],
+        ["at most 3 dB", "1.41", "met on the schematic"],
+        ["at most -45 dBc", "-54.8", "met on the schematic"],
+        ["at most 40 nV/rtHz", "25.9", "met on the schematic"],
+        ["at least 32 dB", "64.7", "missed on the schematic"],
+    ]
+
+
+def test_band2_rows_read_not_run_without_their_benches():
+    _, body = table([FULL_RUN])
+    for name, label, _ in results_table.ROWS:
+        if name in BAND2:
+            assert row_of(body, label)[-1] == "not run"
 
 
 # ------------------------------------------------------------------

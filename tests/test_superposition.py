@@ -162,6 +162,89 @@ def test_three_stage_command(tmp_path, capsys):
 
 
 # ------------------------------------------------------------------
+# Band 2, 14 to 28 MHz and its spot at 20 MHz
+# ------------------------------------------------------------------
+
+BAND2_POLES = tuple(2 * pole for pole in POLES)
+
+
+# The band-1 floor scaled by two, under the band-2 spot figure's name
+def test_band2_three_stage(tmp_path, capsys):
+    write_pair(tmp_path, GRID, *ideal(GRID, BAND2_POLES))
+    code, figures, _ = run(capsys, tmp_path, "--band", "2")
+    assert code == 0
+    assert list(figures) == list(superposition.figure_names(20e6))
+    assert "irr_10m_db" not in figures
+    assert figures["irr_min_db"] == pytest.approx(44.93, abs=0.05)
+    assert figures["irr_20m_db"] == pytest.approx(figures["irr_20m_port2_db"], abs=1e-3)
+    assert figures["gain_min_db"] == pytest.approx(8.23, abs=0.02)
+    assert figures["gain_max_db"] == pytest.approx(8.52, abs=0.02)
+    assert figures["out_phase_deg"] == pytest.approx(90.0, abs=1e-3)
+
+
+# ngspice's one stage with its pole at 20 MHz. Band 2 reads 15.07 dB,
+# (1 + 0.7)/(1 - 0.7) at 14 MHz. Band 1 reads the same section as
+# (1 + 0.5)/(1 - 0.5) at 10 MHz, 9.54 dB, and (1 + 0.35)/(1 - 0.35) at
+# 7 MHz, 6.35 dB.
+def test_band2_one_stage_ngspice_case(capsys):
+    code, figures, _ = run(capsys, CASES / "one_stage_20m", "--band", "2")
+    assert code == 0
+    assert figures["irr_20m_db"] > 60
+    assert figures["irr_min_db"] == pytest.approx(15.07, abs=0.02)
+    assert figures["gain_max_db"] == pytest.approx(3.01, abs=0.01)
+
+    code, figures, _ = run(capsys, CASES / "one_stage_20m")
+    assert code == 0
+    assert figures["irr_10m_db"] == pytest.approx(9.54, abs=0.01)
+    assert figures["irr_min_db"] == pytest.approx(6.35, abs=0.02)
+
+
+@pytest.mark.parametrize("worse", [1, 2])
+def test_band2_worse_port(tmp_path, capsys, worse):
+    bad, good = factor(1.0, 1.0), factor(1.0, 0.0)
+    factors = (bad, good) if worse == 1 else (good, bad)
+    write_pair(tmp_path, GRID, *imbalanced(GRID, *factors))
+    code, figures, _ = run(capsys, tmp_path, "--band", "2")
+    assert code == 0
+    assert figures["irr_20m_db"] == pytest.approx(39.96, abs=0.01)
+    assert figures[f"irr_20m_port{worse}_db"] == pytest.approx(39.96, abs=0.01)
+    assert figures[f"irr_20m_port{3 - worse}_db"] == pytest.approx(46.06, abs=0.01)
+
+
+# The stimulus fit runs over band 2, so its reference must reach 28 MHz
+def test_band2_fit_needs_reference_over_band2(tmp_path, capsys):
+    stages = ((1.2e3, 3.3e-12), (2.0e3, 1.6e-12))
+    write_pair(tmp_path / "run", GRID, *network(GRID, stages, drive2=factor(0.5, -3.5)))
+    write_pair(tmp_path / "reference", GRID, *network(GRID, stages))
+    code, figures, _ = run(capsys, tmp_path / "run", "--band", "2", "--reference", str(tmp_path / "reference"))
+    assert code == 0
+    assert figures["fit_amp_pct"] == pytest.approx(0.5, abs=0.05)
+    assert figures["fit_phase_deg"] == pytest.approx(-3.5, abs=0.05)
+
+    grid = np.geomspace(5e6, 20e6, 241)
+    write_pair(tmp_path / "reference", grid, *network(grid, stages))
+    code, figures, _ = run(capsys, tmp_path / "run", "--reference", str(tmp_path / "reference"))
+    assert code == 0
+    code, figures, error = run(capsys, tmp_path / "run", "--band", "2", "--reference", str(tmp_path / "reference"))
+    assert code != 0 and figures == {}
+    assert "does not cover" in error
+
+
+def test_band2_short_sweep_fails(tmp_path, capsys):
+    frequency = np.geomspace(1e6, 30e6, 201)
+    write_pair(tmp_path, frequency, *ideal(frequency, BAND2_POLES))
+    code, figures, error = run(capsys, tmp_path, "--band", "2")
+    assert code != 0 and figures == {}
+    assert "does not cover" in error
+
+
+def test_unknown_band_fails(capsys):
+    code, figures, error = run(capsys, CASES / "one_stage", "--band", "3")
+    assert code != 0 and figures == {}
+    assert error.startswith("error: ") and "--band" in error
+
+
+# ------------------------------------------------------------------
 # Residual stimulus error
 # ------------------------------------------------------------------
 

@@ -135,6 +135,42 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 # ------------------------------------------------------------------
+# Band 2 at 20 MHz
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("worse", ["i", "q"])
+def test_band2_third_harmonic_both_orders(tmp_path, capsys, worse):
+    strong, weak = {3: -48.0}, {3: -58.0}
+    write_record(tmp_path, *((strong, weak) if worse == "i" else (weak, strong)), frequency=20e6)
+    code, figures, _ = run(capsys, tmp_path, "--band", "2")
+    assert code == 0
+    assert figures["thd_dbc"] == pytest.approx(-48.0, abs=0.01)
+    assert figures[f"thd_{worse}_dbc"] == pytest.approx(-48.0, abs=0.01)
+    assert figures[f"thd_{'q' if worse == 'i' else 'i'}_dbc"] == pytest.approx(-58.0, abs=0.01)
+
+
+# 20 periods of 20 MHz hold only 10 of 10 MHz, so the band-1 window
+# cannot be read from a band-2 record
+def test_band2_window_is_sixteen_periods_of_20_mhz(tmp_path, capsys):
+    write_record(tmp_path, {2: -52.0, 9: -62.0}, {3: -66.0}, frequency=20e6)
+    code, figures, _ = run(capsys, tmp_path, "--band", "2")
+    assert code == 0
+    assert figures["thd_i_dbc"] == pytest.approx(-51.59, abs=0.01)
+    assert figures["thd_q_dbc"] == pytest.approx(-66.0, abs=0.01)
+
+    code, figures, error = run(capsys, tmp_path)
+    assert code != 0 and figures == {}
+    assert "10.00 periods of 1e+07 Hz, 16 needed" in error
+
+
+def test_band_and_frequency_together_fail(tmp_path, capsys):
+    write_record(tmp_path, {3: -50.0}, {3: -60.0}, frequency=20e6)
+    code, figures, error = run(capsys, tmp_path, "--band", "2", "--freq", "20e6")
+    assert code != 0 and figures == {}
+    assert error.startswith("error: ") and "not allowed" in error
+
+
+# ------------------------------------------------------------------
 # Chosen signals, as the leaf benches use them
 # ------------------------------------------------------------------
 
