@@ -62,7 +62,7 @@ doc/ppf_rcpf_layout.png: $(LAYOUT) doc/plot_layout.py
 
 VENV       := build/venv
 PYTHON     := $(VENV)/bin/python
-BENCHES    := ac noise thd startup function powerdown
+BENCHES    := ac noise thd startup function powerdown ac2 noise2 thd2 function2
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup results test lock-copy crossings

@@ -57,6 +57,13 @@ ROWS = (
     ("wake_irr",          "Image rejection 2 us after pd falls (own row)",                 1),
     ("wake_gain",         "Gain 2 us after pd falls, from running (own row)",              2),
     ("pair_gate",         "Pair gates under vdd + 0.1 V across both edges (own row)",      1),
+    ("irr_band2",         "Band 2 image rejection, 14 to 28 MHz (own row)",                2),
+    ("irr_mismatch2",     "Band 2 image rejection at 20 MHz, worst sample (own row)",      2),
+    ("gain2_low",         "Band 2 passband gain, 14 to 28 MHz, lowest (own row)",          2),
+    ("gain2_high",        "Band 2 passband gain, 14 to 28 MHz, highest (own row)",         2),
+    ("thd2",              "Band 2 THD at 400 mVppd, 20 MHz (own row)",                     1),
+    ("noise2",            "Band 2 noise at 20 MHz (.noise, single port, own row)",         1),
+    ("function2",         "Band 2 rejection of a 20 MHz tone from power-up (own row)",     1),
 )
 
 

@@ -119,9 +119,9 @@ The typical figures are compared below with the budgets of the architecture ("wa
 |---|---|
 | `cells/` | Leaf cells as xschem schematics: ppf_bias, ppf_buffer, ppf_rcpf, ppf_outstage |
 | `spice/` | Top level ppf_top, hand-written SPICE |
-| `benches/` | ngspice testbenches ac, noise, thd, startup, function and powerdown, and their shared fixture, rcpf for the drawn core alone, buffer, buffer_loop, outstage and bias for the other leaves alone, and the decks of the model bench (model_*.sp) |
+| `benches/` | ngspice testbenches ac, noise, thd, startup, function and powerdown, the band-2 testbenches ac2, noise2, thd2 and function2, and their shared fixture, rcpf and rcpf2 for the core alone in either band, buffer, buffer_loop, outstage and bias for the other leaves alone, and the decks of the model bench (model_*.sp) |
 | `model/` | Real-number SystemVerilog model (buffers, RCPF node equations, output stages), its testbench, and the runner for Verilator and Icarus |
-| `measure/` | Measurement code run after each bench (superposition, noise referral and contributors, THD, headroom, start-up, power-down, function, loop gain), the model bench and its fit, the buffer's loop bench, and the nodal Monte Carlo of the RCPF |
+| `measure/` | Measurement code run after each bench (superposition, noise referral and contributors, THD, headroom, start-up, power-down, function, loop gain) with the edges and spot of each band (bands.py), the model bench and its fit, the buffer's loop bench, and the nodal Monte Carlo of the RCPF |
 | `layout/` | Magic Tcl script that draws the RCPF core, and the EXTBlock step for its GDS |
 | `signoff/` | Sign-off configurations of the whole filter (polyphase.toml), of the drawn core (ppf_rcpf.toml) and of each other leaf alone (ppf_buffer.toml, ppf_outstage.toml, ppf_bias.toml), the locked limits and the pending list |
 | `sweeps/` | Configurations run outside CI (the corner crossings, the mismatch run of the RCPF alone) |
