@@ -9,7 +9,7 @@ wakiq-polyphase datasheet
 1. Description
 ==============
 
-wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on IHP SG13G2. The I and Q mixer outputs enter two differential input ports. Each port is AC coupled on chip and buffered by a class-AB super source follower (ppf_buffer). On each side a PMOS follower drives the core while a sink holds the follower's current, and the follower's drain drives a shunt NMOS and, through a capacitor, the gate of the current source, so the shunt and the current source share the load current. The buffer's output resistance is 19.5 ohm at 10 MHz at typical (model bench, section 8). The buffers drive a passive three-stage RC polyphase filter (ppf_rcpf) in rppd and cap_cmim, whose pole frequencies are 5.97, 9.84 and 16.23 MHz at typical. Each of its two differential outputs is amplified by a degenerated NMOS pair with rppd loads (ppf_outstage), 400 uA in each tail, whose gates are coupled through 8 pF and biased from vg_pair through 125 kohm of rhigh. A constant-gm bias (ppf_bias) with a start-up for its core and one for its Vbe/R loop feeds the buffers, the output-stage tails and the gate bias of the followers and of the output pairs. The input pd, which enters the bias and both buffers, powers the whole IP down. The filter serves the 7 to 14 MHz band from one 1.2 V rail. Nothing is clocked, and the IP contains no logic.
+wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on IHP SG13G2. The I and Q mixer outputs enter two differential input ports. Each port is AC coupled on chip and buffered by a class-AB super source follower (ppf_buffer). On each side a PMOS follower drives the core while a sink holds the follower's current, and the follower's drain drives a shunt NMOS and, through a capacitor, the gate of the current source, so the shunt and the current source share the load current. The buffer's output resistance is 19.5 ohm at 10 MHz at typical (model bench, section 8). The buffers drive a passive three-stage RC polyphase filter (ppf_rcpf) in rppd and cap_cmim, whose pole frequencies are 5.97, 9.84 and 16.23 MHz at typical. Half of every capacitor of the core is a bank that joins its stage output through a PMOS switch, so the input band selects the band: at 0 V every bank is in and the filter serves 7 to 14 MHz (band 1), and at vdd every bank is out, the poles double to 11.9, 19.7 and 32.5 MHz and the filter serves 14 to 28 MHz (band 2, section 6). Each of its two differential outputs is amplified by a degenerated NMOS pair with rppd loads (ppf_outstage), 400 uA in each tail, whose gates are coupled through 8 pF and biased from vg_pair through 125 kohm of rhigh. A constant-gm bias (ppf_bias) with a start-up for its core and one for its Vbe/R loop feeds the buffers, the output-stage tails and the gate bias of the followers and of the output pairs. The input pd, which enters the bias and both buffers, powers the whole IP down. The IP runs from one 1.2 V rail. Nothing is clocked, and the IP contains no logic.
 
 .. code-block:: text
 
@@ -18,7 +18,7 @@ wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on 
                          pbias │vg_buf ntail,vg_pair │                   │
     in_i_p/n ─┤├─ ppf_buffer ──┼─ ph0,ph180 ┐        │                   │
     in_q_p/n ─┤├─ ppf_buffer ──┼─ ph90,ph270┴─ ppf_rcpf ─ o0,o180 ─ ppf_outstage ─ out_i_p/n
-                               │              (3 stages)  o90,o270 ─ ppf_outstage ─ out_q_p/n
+                               │   band ──── (3 stages)  o90,o270 ─ ppf_outstage ─ out_q_p/n
              vss ──────────────┴───────────────────────────────────────────────────┘
 
 The wanted sequence is the one in which in_q leads in_i by 90 degrees, and in the passband out_q then leads out_i by 90 degrees. The image is the opposite sequence. Image rejection is measured by superposition, as in "Measurement of Frequency Response for Fully Differential Polyphase Filters without Using Quadrature Oscillator", equation (4). One port is driven at a time through its source resistance while the other sits at its common mode, and the complex responses are combined as abs(T11 + j T12) for the passband and abs(T11 - j T12) for the image, and the same for port 2. No quadrature source enters the measurement.
@@ -58,6 +58,9 @@ The ports of ppf_top, in the order of its subcircuit line, are listed in the fol
    * - pd
      - input
      - Power-down, a CMOS level on vdd that drives only gates. 0 V runs the IP and vdd powers it down (section 5).
+   * - band
+     - input
+     - Band select, a CMOS level on vdd that drives only gates. 0 V selects band 1 (7 to 14 MHz), vdd band 2 (14 to 28 MHz, section 6).
 
 3. Operating conditions
 =======================
