@@ -519,17 +519,17 @@ The model of the banked core in both bands is compared with the transistors in t
      - 0.0012
      - 0.025
    * - Band 1: passband gain at 10 MHz, model, transistors (dB)
-     - 1.76, 1.63
-     - 2.11, 2.06
-     - 1.08, 0.94
-     - 2.22, 2.05
-     - 0.72, 0.46
+     - 2.06, 1.93
+     - 2.42, 2.37
+     - 1.37, 1.24
+     - 2.52, 2.36
+     - 1.01, 0.75
    * - Band 2: passband gain at 20 MHz, model, transistors (dB)
-     - 1.19, 1.14
-     - 1.53, 1.58
-     - 0.53, 0.51
-     - 1.64, 1.54
-     - 0.15, 0.01
+     - 1.49, 1.44
+     - 1.83, 1.88
+     - 0.82, 0.80
+     - 1.94, 1.84
+     - 0.44, 0.29
    * - Band 2: worst notch with band 1's R against the core alone (%)
      - 0.000049
      - 0.000030

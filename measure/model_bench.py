@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+import bands
 import datafile
 import model_fit
 import superposition
@@ -29,11 +30,11 @@ SIMULATORS = ("verilator", "icarus")
 # notch grid are doubled. Its record takes twice the periods, so both
 # last 6 us and the buffers' high-pass settles alike.
 STEP       = 0.5e-9
-TONES      = {1: TONE, 2: 2 * TONE}
+TONES      = {band: bands.BANDS[band].spot for band in BANDS}
+PASSBANDS  = {band: bands.BANDS[band].edges for band in BANDS}
 RECORDS    = {1: (50, 10), 2: (100, 20)}
 CORE_DECKS = {1: "model_core", 2: "model_core2"}
 AC_DECKS   = {1: "ac", 2: "ac2"}
-PASSBANDS  = {1: superposition.BAND, 2: (14e6, 28e6)}
 SWEEPS     = {1: (2e6, 40e6), 2: (4e6, 80e6)}
 GRIDS      = {band: np.geomspace(*SWEEPS[band], 521) for band in BANDS}
 DECK_LIMIT = 600
@@ -386,7 +387,7 @@ def whole_circuit(context, band):
     spot = superposition.resample(frequency, np.array([TONES[band]]), t11, t21, t12, t22)
     wanted, _ = superposition.sequences(*spot)
     gains = [float(superposition.gain_db(wanted[port])[0]) for port in (0, 1)]
-    return result["irr_10m_db"], min(gains), max(gains)
+    return result[f"irr_{bands.tag(TONES[band])}_db"], min(gains), max(gains)
 
 
 ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
