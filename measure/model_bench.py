@@ -218,7 +218,7 @@ def bank_fixtures(kinds):
                 for rail in ("vdd", "band", "complement"):
                     lines.append(f"v{tag}_{rail} {tag}_{rail} 0 dc {rail_level(rail, band)}")
                 for device, (model, parameters, classes) in enumerate(kind):
-                    nets = ["0" if name == "vss" else f"{tag}_{name}" for name in classes]
+                    nets = ["0" if name in ("vss", "substrate") else f"{tag}_{name}" for name in classes]
                     text = " ".join(f"{key}={value}" for key, value in parameters)
                     lines.append(f"x{tag}_{device} {' '.join(nets)} {model} {text}")
     return lines

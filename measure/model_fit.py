@@ -619,10 +619,10 @@ def rails_of(subcircuit, nets):
     return rails, transistors
 
 
-def transistor_role(card, nets, rails):
+def transistor_role(card, nets, rails, bodies):
     drain, gate, source, bulk = map(nets.find, card.nets)
-    if rails.get(bulk) not in ("vss", "vdd"):
-        raise MeasureError(f"{card.name}: bulk on {bulk}, not on a supply")
+    if rails.get(bulk) not in ("vss", "vdd") and bulk not in bodies:
+        raise MeasureError(f"{card.name}: bulk on {bulk}, neither a supply nor the substrate")
     ends = [net for net in (drain, source) if net not in rails]
     if not ends:
         if rails[gate] != "band":
@@ -654,10 +654,15 @@ def core_topology(subcircuit):
             elif card.value < OPEN_OHM:
                 raise MeasureError(f"{card.name}: a {card.value:.4g} ohm resistor is neither a tie nor open")
 
-    # transistors, classed before the rails become one AC ground
+    # Transistors, classed before the rails become one AC ground. An
+    # extracted NMOS can have its bulk on the substrate net of the rppd
+    # bodies, which the device run ties to vss.
     rails, transistors = rails_of(subcircuit, nets)
-    roles = {card.name: transistor_role(card, nets, rails) for card in transistors}
-    classes = {card.name: [rails.get(net) for net in map(nets.find, card.nets)] for card in transistors}
+    bodies = {nets.find(card.nets[2]) for card in subcircuit.cards
+              if card.kind == "x" and card.model in RESISTORS and len(card.nets) == 3} - set(rails)
+    roles = {card.name: transistor_role(card, nets, rails, bodies) for card in transistors}
+    classes = {card.name: [rails.get(net) or ("substrate" if net in bodies else None)
+                           for net in map(nets.find, card.nets)] for card in transistors}
     for net in rails:
         nets.join(net, "0")
 

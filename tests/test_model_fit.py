@@ -489,6 +489,17 @@ def test_wrong_banked_core_fails(old, new, tmp_path):
         banked(1, text.replace(old, new), tmp_path)
 
 
+# An extraction puts the rppd bodies and the NMOS bulk on the substrate
+def test_banked_core_on_a_substrate(tmp_path):
+    text = (CASES / "banked.spice").read_text().replace(" vss rppd", " untied_substrate rppd")
+    text = text.replace("X54 net_bb band   vss    vss sg13_lv_nmos", "X54 net_bb band   vss    untied_substrate sg13_lv_nmos")
+    text = text.replace(".ends", "Rsubstrate untied_substrate 0 1m\n.ends")
+    reduction = banked(1, text, tmp_path)
+    assert reduction.substrate == "untied_substrate"
+    assert reduction.counts["inverter"] == 2
+    assert np.allclose(reduction.network.ron, expected_banked(1).ron)
+
+
 @pytest.mark.parametrize("band, key, value", [
     (1, "kk", 1 / 40 + 1e-4 + 90j * OMEGA * FEMTO),
     (2, "kk", 1 / 20e6 + 60j * OMEGA * FEMTO),
