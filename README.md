@@ -1,6 +1,6 @@
 # wakiq-polyphase
 
-wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on IHP SG13G2. The I and Q mixer outputs enter two differential ports, are AC coupled on chip and buffered by PMOS super source followers, and drive a passive three-stage RC polyphase filter (RCPF) in rppd and cap_cmim. Each differential output of the RCPF is amplified by a degenerated NMOS pair with rppd loads. A constant-gm bias with its own start-up feeds the buffers, the output-stage tails and the gate bias of the followers and of the output pairs. The input pd (at vdd) powers the IP down, and while it is high a static divider holds the followers' gates, the RCPF and the output pairs' gates near their running level, so the filter works again within 2 us of pd falling. The IP runs from one 1.2 V rail (1.08 to 1.32 V) from -40 to 125 C and serves the 7 to 14 MHz band.
+wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on IHP SG13G2. The I and Q mixer outputs enter two differential ports, are AC coupled on chip and buffered by PMOS super source followers, and drive a passive three-stage RC polyphase filter (RCPF) in rppd and cap_cmim. Half of every capacitor of the RCPF is a bank behind a PMOS switch, so the input band selects the band: at 0 V the filter serves 7 to 14 MHz (band 1, the specification's band), and at vdd the banks are switched out, the poles double and it serves 14 to 28 MHz (band 2). Each differential output of the RCPF is amplified by a degenerated NMOS pair with rppd loads. A constant-gm bias with its own start-up feeds the buffers, the output-stage tails and the gate bias of the followers and of the output pairs. The input pd (at vdd) powers the IP down, and while it is high a static divider holds the followers' gates, the RCPF and the output pairs' gates near their running level, so the filter works again within 2 us of pd falling. The IP runs from one 1.2 V rail (1.08 to 1.32 V) from -40 to 125 C.
 
 ```
           vdd ──────────────┬───────────────────┬───────────────────┐
@@ -8,7 +8,7 @@ wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on 
                       pbias │vg_buf ntail,vg_pair │                   │
  in_i_p/n ─┤├─ ppf_buffer ──┼─ ph0,ph180 ┐        │                   │
  in_q_p/n ─┤├─ ppf_buffer ──┼─ ph90,ph270┴─ ppf_rcpf ─ o0,o180 ─ ppf_outstage ─ out_i_p/n
-                            │              (3 stages)  o90,o270 ─ ppf_outstage ─ out_q_p/n
+                            │   band ──── (3 stages)  o90,o270 ─ ppf_outstage ─ out_q_p/n
           vss ──────────────┴───────────────────────────────────────────────────┘
 ```
 
