@@ -395,11 +395,11 @@ A slip in a buffer or an output stage that is the same on every phase does not m
 9. Layout
 =========
 
-Only the RCPF core is drawn. Each stage is its own 4 x 4 common-centroid array of unit capacitors, every phase with one unit in each quadrant and the same neighbours, surrounded by a ring of narrow dummy strips. Each stage's resistors are split into two series halves, interdigitated with a dummy bar at each end. The four phases are routed with equal length and equal neighbours. The drawn core is shown below.
+Only the RCPF core is drawn. Each stage is its own 4 x 4 array of unit capacitors in which every row and column holds each phase once. Each phase's fixed half is a pair of units mirrored through the array centre in the top and bottom rows, and its bank a pair in the middle rows, so both halves keep their centroid at the centre and every phase has the same neighbours. A ring of narrow dummy strips surrounds each array, and in stages 1 and 2 a vss shield stands between the columns. Each stage's resistors are split into two series halves, interdigitated with a dummy bar at each end. The four phases are routed with equal length and equal neighbours. Each stage's bank switches and holds stand in one n-well, one unit a phase at equal pitch, those of stages 2 and 3 over their own arrays and those of stage 1 over stage 2, beside the band inverter. The drawn core is shown below.
 
 .. figure:: ppf_rcpf_layout.png
 
-   The drawn RCPF core, 436.7 by 215.5 um, metals, vias, MIM and poly.
+   The drawn RCPF core, 442.1 by 215.5 um, metals, vias, MIM, poly, active and n-well.
 
 The core alone is judged by its own sign-off configuration, whose figures are given in the following table from |core-run| (``signoff run signoff/ppf_rcpf.toml``), on the extracted layout. Its bench drives the four phases through 20 ohm, the buffer's output resistance at 10 MHz, and loads each output with 327 fF, the output stage's input capacitance at 10 MHz (model bench, tt).
 

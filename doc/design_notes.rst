@@ -396,3 +396,38 @@ At fast_hot the powered-down state had the core's resistor node at 10.9 mV and p
 ----------------------------------------
 
 The divider's Thevenin resistance is 1.2 Mohm at tt, and in power-down it carries the leakage of the followers' wells and the off devices on vg_buf. At tt the hold sits 63 mV under the running vg_buf and at slow_cold 91 mV over it, but at 125 C it is 115 mV (slow_hot) and 359 mV (fast_hot) under, against the 0.10 V it was planned for (scratch deck, operating point with pd high). A stiffer divider would break the power-down current row at tt. The hot corners' coupling time constants are short enough that the gain 2 us after the edge is still within 0.012 dB (slow_hot) and 0.038 dB (fast_hot) of running (powerdown bench).
+
+9. Second band in the drawn core
+================================
+
+The notes below come from ``signoff run signoff/ppf_rcpf.toml --only drc,lvs``, from the rcpf bench (band 1) and a copy of it with band at vdd (band 2, judged over 14 to 28 MHz) run by ``signoff sim`` on the extracted core, and from the ac bench of ``signoff/polyphase.toml`` with the extracted core, while the banks were being drawn.
+
+9.1 Bank nodes beside their own outputs
+---------------------------------------
+
+The first draw ran each bank line beside its own output in the top band and each bank track beside its own output track in every column. In band 2 the bank is in series with that coupling, so the coupling adds to the fixed C: 159, 92 and 63 fF a phase in stages 1 to 3, 3 to 6 % of the fixed half. The band-2 notches fell by as much, and band 2 read 41.34 dB at slow_hot against 45.01 dB on the schematic core. The top band now carries the bank nodes alone between vss shields, outputs and bank nodes have tracks of their own on either side of the column centre, and the switches take their outputs from the tracks (stages 2 and 3) or from stage 2's top-plate tracks (stage 1). The same-phase coupling now reads 29, 13 and 5 fF, about 0.55 % of the fixed half in every stage.
+
+9.2 Fixed units of 0 and 180 at the corners
+-------------------------------------------
+
+With the fixed halves in the top and bottom rows, the fixed units of 0 and 180 take the corners and face the side strips, where those of 90 and 270 face each other. On the extracted core a0 to a180 read 36.5 fF and a90 to a270 43.9 fF, band 2 read 44.35 dB at tt, and the two output ports differed by up to 1.1 dB. Making only the a-to-a couplings of the extracted netlist four-fold symmetric gave 44.89 and 44.98 dB at slow_hot, so the side-by-side coupling was the cause, and no 4 x 4 pattern with both halves centred avoids it. Stages 1 and 2 now have a vss Metal5 shield in the middle of every column gap, 0.6 um from the plates as the side strips are, and band 2 reads 44.90 dB at tt with the ports within 0.01 dB. The wider gaps cost 1,164 um2.
+
+9.3 Bank wiring against the band-1 gain
+---------------------------------------
+
+With eight bank and output tracks and a shield track in every column, shielded top lines 0.35 um wide and shields beside every riser, the whole filter read -1.16 dB at fast_hot with the extracted core against the own row gain_centred_low (at least -0.5 dB). Removing the bank nodes' capacitances from the extracted netlist gave -0.36 dB, and their largest part was to vss. Each column now has one Metal4 track a row, the top lines are 0.2 um wide and run only as far as the tracks and risers reach, and the risers have no shields. The same bench reads -0.45 dB at fast_hot.
+
+9.4 Gate bar along a single-finger hold
+---------------------------------------
+
+The holds were first generated with conn_gates 1, which on a single finger draws a Metal1 gate bar over the whole device, 0.12 um from the narrow source and drain pads (M1.b). They are generated with conn_gates 0 and polycov 50, which shortens the gate contacts to the middle of the gate. Their drain pads, left by the Metal2 that joins them, were then under the Metal1 area (M1.d) and are grown.
+
+9.5 Magic's box of a MOS
+------------------------
+
+Magic's bounding box of a generated MOS lies 0.46 um outside its prBoundary on every side, the NMOS as well, while the NMOS's GDS extends only 0.18 um. The band inverter's NMOS was first moved by its GDS extent, landed 0.28 um off its wiring, and Magic's netlist writer then ran for 15 minutes without finishing. Every device is now placed by Magic's box.
+
+9.6 Shields 0.3 um from the plates
+----------------------------------
+
+The column shields first stood 0.3 um from the unit plates, which failed M5.f, the 0.6 um spacing next to Metal5 wider than 5 um. They stand 0.6 um away, so the column gap of stages 1 and 2 is 1.5 um.

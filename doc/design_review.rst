@@ -130,7 +130,7 @@ The first cut was reviewed once it had landed, on the circuits as built and on t
      - Full-size dummy units round each array would take more area than the core's budget (115,000 um2 for three 6 x 6 arrays before any resistor or wiring).
      - moderate
      - Each array is ringed by 5 um dummy strips of MIM with both plates on vss. Top plates are routed in TopMetal2 and bottom plates in Metal4 under the array.
-     - The own row core_area in signoff/ppf_rcpf.toml: 94,113 um2 against 100,000 um2 (``signoff run signoff/ppf_rcpf.toml``).
+     - The own row core_area in signoff/ppf_rcpf.toml: 95,277 um2 against 100,000 um2 with the bank switches drawn (``signoff run signoff/ppf_rcpf.toml --only drc,lvs``).
    * - D7
      - pip refuses to install into a distribution's own Python, so the set-up failed on a fresh machine.
      - moderate

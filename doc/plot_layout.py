@@ -14,8 +14,9 @@ LAYERS   = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "tech", 
 WIDTH    = 1600
 HEIGHT   = 860
 
-# metals, vias, MIM and poly only: implants and blocks hide the wiring
-SHOWN = {(5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0),
+# metals, vias, MIM, poly, active and n-well only: implants and blocks
+# hide the wiring
+SHOWN = {(1, 0), (31, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0),
          (36, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0), (128, 0)}
 
 

@@ -73,9 +73,11 @@ def test_drawn_cell_has_no_wire_load(cell):
     assert loads == [], f"{cell}: wire loads {loads} left in a drawn cell"
 
 
-def test_rcpf_holds_twelve_resistors_and_capacitors():
+# Twelve resistors, twelve fixed halves and twelve banks, a switch and
+# a hold for every bank, and the band inverter.
+def test_rcpf_holds_its_units_switches_and_inverter():
     models = sorted(split(fields)[1] for fields in instances("ppf_rcpf"))
-    assert models == ["cap_cmim"] * 12 + ["rppd"] * 12
+    assert models == ["cap_cmim"] * 24 + ["rppd"] * 12 + ["sg13_lv_nmos"] + ["sg13_lv_pmos"] * 25
 
 
 def test_top_level_instantiates_leaves_without_m():
