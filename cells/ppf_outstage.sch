@@ -38,8 +38,8 @@ C {lab_pin.sym} 380 0 0 0 {name=l10 lab=gate_n}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=src_n}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
 
-C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=R3 w=2e-6 l=6.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Rs 830: gm Rs/2 3.05 at fast_hot, the least gm; shortened for the gain that the bank switches cost} 220 85 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=R3 w=2e-6 l=6.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rs 856: gm Rs/2 3.14 at fast_hot, the least gm; sets the gain in the middle of its window with the bank switches in} 220 85 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 70 0 0 {name=l13 lab=src_p}
 C {lab_pin.sym} 200 130 0 0 {name=l14 lab=src_n}
 
