@@ -64,7 +64,17 @@ ROWS = (
     ("thd2",              "Band 2 THD at 400 mVppd, 20 MHz (own row)",                     1),
     ("noise2",            "Band 2 noise at 20 MHz (.noise, single port, own row)",         1),
     ("function2",         "Band 2 rejection of a 20 MHz tone from power-up (own row)",     1),
+    ("headroom2",         "Band 2 least margin above the knee at full scale (own row)",    1),
+    ("model_agreement2",  "Band 2 model against transistors at 20 MHz (own row)",          2),
+    ("model_gain2_low",   "Band 2 model's passband gain at 20 MHz, lower port (own row)",  2),
+    ("model_gain2_high",  "Band 2 model's passband gain at 20 MHz, higher port (own row)", 2),
 )
+
+# Rows of the README's band-2 part
+BAND2 = {"irr_band2", "irr_mismatch2", "gain2_low", "gain2_high", "thd2", "noise2", "function2",
+         "headroom2", "model_agreement2", "model_gain2_low", "model_gain2_high"}
+BAND2_INTRO = ("Band 2 is read in the same run, by the band-2 benches (ac2, thd2, noise2 and function2) "
+               "and the model bench, with band at vdd.")
 
 
 # ------------------------------------------------------------------
@@ -198,6 +208,16 @@ def markdown(header, body):
     return "\n".join(lines) + "\n"
 
 
+# The README shows band 2 as a table of its own below band 1's
+def readme_tables(header, body):
+    labels = {label for name, label, _ in ROWS if name in BAND2}
+    first = [line for line in body if line[0] not in labels]
+    second = [line for line in body if line[0] in labels]
+    if not second:
+        return markdown(header, first)
+    return f"{markdown(header, first)}\n{BAND2_INTRO}\n\n{markdown(header, second)}"
+
+
 def write_readme(path, table, folders):
     path = Path(path)
     text = path.read_text()
@@ -223,7 +243,7 @@ def measure(argv):
     options = parser.parse_args(argv)
     header, body = build(read_runs(options.runs, options.config))
     if options.readme:
-        write_readme(options.readme, markdown(header, body), options.runs)
+        write_readme(options.readme, readme_tables(header, body), options.runs)
         print(f"wrote the results table into {options.readme}")
     else:
         print(markdown(header, body) if options.markdown else plain(header, body), end="")

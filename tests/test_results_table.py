@@ -301,6 +301,21 @@ def test_readme_table_between_markers(tmp_path, capsys):
     assert readme.read_text() == again
 
 
+def test_readme_band2_part_follows_band1(tmp_path, capsys):
+    ac = write_run(tmp_path / "ac", [("irr_band", [("tt", 44.8925)], "met on the schematic")])
+    ac2 = write_run(tmp_path / "ac2", [("irr_band2", [("tt", 44.998)], "met on the schematic")])
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{results_table.START}\n{results_table.END}\n")
+    code, _, _ = printed(capsys, ["--readme", str(readme), str(ac), str(ac2)])
+    text = readme.read_text()
+    assert code == 0
+    first, second = text.split(results_table.BAND2_INTRO)
+    assert "| Image rejection, 7 to 14 MHz | at least 32 dB | 44.89 |" in first
+    assert "Band 2" not in first
+    assert "| Band 2 image rejection, 14 to 28 MHz (own row) | at least 32 dB | 45.00 |" in second
+    assert "7 to 14 MHz" not in second
+
+
 def test_readme_without_markers_fails(tmp_path, capsys):
     readme = tmp_path / "README.md"
     readme.write_text("## 2. Results\n\n| old |\n")
