@@ -431,3 +431,8 @@ Magic's bounding box of a generated MOS lies 0.46 um outside its prBoundary on e
 ----------------------------------
 
 The column shields first stood 0.3 um from the unit plates, which failed M5.f, the 0.6 um spacing next to Metal5 wider than 5 um. They stand 0.6 um away, so the column gap of stages 1 and 2 is 1.5 um.
+
+9.7 Band-1 gain window with the drawn banks
+-------------------------------------------
+
+With the banks drawn and Rs at 870 ohm the whole filter read -0.45 dB at fast_hot, 0.05 dB inside the own row gain_centred_low (note 9.3). Rs at 830 ohm took fast_hot to -0.16 dB but fast_cold to 2.04 dB, over gain_centred_high (at most 2.0 dB), because the spread over the corners and the band is 2.2 dB of the window's 2.5. Rs is 856 ohm (l 6.35 um), which reads -0.33 dB at fast_hot and 1.86 dB at fast_cold (ac bench, ``signoff sim --samples 0`` on the extracted core at each corner), and gm Rs/2 is 3.14 at fast_hot, its least.
