@@ -563,6 +563,8 @@ The model of the banked core in both bands is compared with the transistors in t
 
 Of band 2's 0.16 dB at tt, 0.156 dB is the trapezoidal rule's frequency warping at 0.5 ns against an exact AC solution of the same parameters, about four times band 1's at twice the tone, and 0.006 dB lies between that AC solution and the transistors. With band 1's R, the model's band-2 notches lie within 0.00025 % of those of the schematic core alone in band 2, so the residual, the hold and the leakage place them as the core does.
 
+On the drawn core, extracted with capacitance only (model bench at tt, ``signoff sim signoff/polyphase.toml model --corner tt``, extracted core), the model rejects the image by 61.78 dB at 10 MHz in band 1 against 61.82 dB on transistors, and by 60.27 dB at 20 MHz in band 2 against 60.37 dB. Its passband gain reads 1.21 dB in band 1 against 1.11 dB and 0.28 dB in band 2 against 0.27 dB. The R fit meets band 1's notches within 0.0074 % with scales of 1.000, 1.000 and 0.9999, and with that R band 2's notches lie within 0.041 % of the extracted core's. The off bank's plate carries 164, 86 and 62 fF to ground in stages 1 to 3, where the schematic gives 56, 32 and 27 fF, so the plates' wiring adds the larger part. Ron, the hold and the leakage are those of the schematic.
+
 The speed figures are band 1's. They compare the model's two records of 6 us each, with the simulator's own start, against the analysis time of one ngspice transient of the whole circuit over one such record, so they favour ngspice by about a factor of 2.
 
 A slip in a buffer or an output stage that is the same on every phase does not move the image rejection of a four-fold symmetric network (design review D5). The model's own gain rows therefore hold its passband gain to 0 plus or minus 3 dB, and the planted fault outstage_loads_long (both output-stage loads drawn 9.95 um long in place of 5.95 um) is entered twice. It fails the passband gain row on transistors (5.01 dB at slow_cold) and the model's gain row (4.76 dB at slow_cold), and signoff reports both caught in |run|.
