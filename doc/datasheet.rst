@@ -519,17 +519,17 @@ The model of the banked core in both bands is compared with the transistors in t
      - 0.0012
      - 0.025
    * - Band 1: passband gain at 10 MHz, model, transistors (dB)
-     - 2.06, 1.93
-     - 2.42, 2.37
-     - 1.37, 1.24
-     - 2.52, 2.36
-     - 1.01, 0.75
+     - 1.89, 1.76
+     - 2.24, 2.19
+     - 1.20, 1.07
+     - 2.35, 2.18
+     - 0.85, 0.59
    * - Band 2: passband gain at 20 MHz, model, transistors (dB)
-     - 1.49, 1.44
-     - 1.83, 1.88
-     - 0.82, 0.80
-     - 1.94, 1.84
-     - 0.44, 0.29
+     - 1.32, 1.27
+     - 1.65, 1.70
+     - 0.65, 0.63
+     - 1.77, 1.67
+     - 0.27, 0.13
    * - Band 2: worst notch with band 1's R against the core alone (%)
      - 0.000049
      - 0.000030
