@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 
 import datafile  # noqa: E402
 from datafile import MeasureError  # noqa: E402
-from datasheet_tables import load_config, number, read_values, run_folder  # noqa: E402
+from datasheet_tables import BAND2, load_config, number, read_values, run_folder  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -70,9 +70,6 @@ ROWS = (
     ("model_gain2_high",  "Band 2 model's passband gain at 20 MHz, higher port (own row)", 2),
 )
 
-# Rows of the README's band-2 part
-BAND2 = {"irr_band2", "irr_mismatch2", "gain2_low", "gain2_high", "thd2", "noise2", "function2",
-         "headroom2", "model_agreement2", "model_gain2_low", "model_gain2_high"}
 BAND2_INTRO = ("Band 2 is read in the same run, by the band-2 benches (ac2, thd2, noise2 and function2) "
                "and the model bench, with band at vdd.")
 
