@@ -123,7 +123,7 @@ T {bank half, 5.33 pF: two units, exactly the fixed half, so the units stay equa
 C {lab_pin.sym} 0 -30 0 0 {name=l1000 lab=ph270}
 C {lab_pin.sym} 0 30 0 0 {name=l1001 lab=ka0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MS10 l=0.13u w=88u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bank switch, PMOS for the 0.77 V common mode at slow_hot; 74 ohm at slow_hot (6.55 k um): w Ron C_bank 0.035 at 14 MHz, not smaller, as its C loads every core node in band 1} 40 190 0 0 0.2 0.2 {}
+T {bank switch, PMOS for the 0.77 V common mode at slow_hot; 62 ohm at slow_cold, its most (model bench): w Ron C_bank 0.029 at 14 MHz, not smaller, as its C loads every core node in band 1} 40 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 120 0 0 {name=l1002 lab=a0}
 C {lab_pin.sym} -20 150 0 0 {name=l1003 lab=band}
 C {lab_pin.sym} 20 180 0 0 {name=l1004 lab=ka0}
@@ -187,7 +187,7 @@ T {bank half, 2.31 pF: two units, exactly the fixed half, so the units stay equa
 C {lab_pin.sym} 900 -30 0 0 {name=l1040 lab=a270}
 C {lab_pin.sym} 900 30 0 0 {name=l1041 lab=kb0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 150 0 0 {name=MS20 l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bank switch, PMOS for the 0.77 V common mode at slow_hot; 164 ohm at slow_hot: w Ron C_bank 0.033 at 14 MHz, not smaller, as its C loads every core node in band 1} 940 190 0 0 0.2 0.2 {}
+T {bank switch, PMOS for the 0.77 V common mode at slow_hot; 136 ohm at slow_cold, its most (model bench): w Ron C_bank 0.028 at 14 MHz, not smaller, as its C loads every core node in band 1} 940 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 120 0 0 {name=l1042 lab=b0}
 C {lab_pin.sym} 880 150 0 0 {name=l1043 lab=band}
 C {lab_pin.sym} 920 180 0 0 {name=l1044 lab=kb0}
@@ -251,7 +251,7 @@ T {bank half, 0.98 pF: two units, exactly the fixed half, so the units stay equa
 C {lab_pin.sym} 1800 -30 0 0 {name=l1080 lab=b270}
 C {lab_pin.sym} 1800 30 0 0 {name=l1081 lab=ko0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 150 0 0 {name=MS30 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bank switch, PMOS for the 0.77 V common mode at slow_hot; 409 ohm at slow_hot: w Ron C_bank 0.035 at 14 MHz, not smaller, as its C loads every core node in band 1} 1840 190 0 0 0.2 0.2 {}
+T {bank switch, PMOS for the 0.77 V common mode at slow_hot; 339 ohm at slow_cold, its most (model bench): w Ron C_bank 0.029 at 14 MHz, not smaller, as its C loads every core node in band 1} 1840 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 120 0 0 {name=l1082 lab=o0}
 C {lab_pin.sym} 1780 150 0 0 {name=l1083 lab=band}
 C {lab_pin.sym} 1820 180 0 0 {name=l1084 lab=ko0}
