@@ -9,7 +9,7 @@ wakiq-polyphase datasheet
 1. Description
 ==============
 
-wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on IHP SG13G2. The I and Q mixer outputs enter two differential input ports. Each port is AC coupled on chip and buffered by a class-AB super source follower (ppf_buffer). On each side a PMOS follower drives the core while a sink holds the follower's current, and the follower's drain drives a shunt NMOS and, through a capacitor, the gate of the current source, so the shunt and the current source share the load current. The buffer's output resistance is 19.5 ohm at 10 MHz at typical (model bench, section 8). The buffers drive a passive three-stage RC polyphase filter (ppf_rcpf) in rppd and cap_cmim, whose pole frequencies are 5.97, 9.84 and 16.23 MHz at typical. Half of every capacitor of the core is a bank that joins its stage output through a PMOS switch, so the input band selects the band: at 0 V every bank is in and the filter serves 7 to 14 MHz (band 1), and at vdd every bank is out, the poles double to 11.9, 19.7 and 32.5 MHz and the filter serves 14 to 28 MHz (band 2, section 6). Each of its two differential outputs is amplified by a degenerated NMOS pair with rppd loads (ppf_outstage), 400 uA in each tail, whose gates are coupled through 8 pF and biased from vg_pair through 125 kohm of rhigh. A constant-gm bias (ppf_bias) with a start-up for its core and one for its Vbe/R loop feeds the buffers, the output-stage tails and the gate bias of the followers and of the output pairs. The input pd, which enters the bias and both buffers, powers the whole IP down. The IP runs from one 1.2 V rail. Nothing is clocked, and the IP contains no logic.
+wakiq-polyphase is a quadrature image-reject filter IP for a low-IF receiver on IHP SG13G2. The I and Q mixer outputs enter two differential input ports. Each port is AC coupled on chip and buffered by a class-AB super source follower (ppf_buffer). On each side a PMOS follower drives the core while a sink holds the follower's current, and the follower's drain drives a shunt NMOS and, through a capacitor, the gate of the current source, so the shunt and the current source share the load current. The buffer's output resistance is 19.5 ohm at 10 MHz at typical (model bench, section 9). The buffers drive a passive three-stage RC polyphase filter (ppf_rcpf) in rppd and cap_cmim, whose pole frequencies are 5.97, 9.84 and 16.23 MHz at typical. Half of every capacitor of the core is a bank that joins its stage output through a PMOS switch, so the input band selects the band: at 0 V every bank is in and the filter serves 7 to 14 MHz (band 1), and at vdd every bank is out, the poles double to 11.9, 19.7 and 32.5 MHz and the filter serves 14 to 28 MHz (band 2, section 6). Each of its two differential outputs is amplified by a degenerated NMOS pair with rppd loads (ppf_outstage), 400 uA in each tail, whose gates are coupled through 8 pF and biased from vg_pair through 125 kohm of rhigh. A constant-gm bias (ppf_bias) with a start-up for its core and one for its Vbe/R loop feeds the buffers, the output-stage tails and the gate bias of the followers and of the output pairs. The input pd, which enters the bias and both buffers, powers the whole IP down. The IP runs from one 1.2 V rail. Nothing is clocked, and the IP contains no logic.
 
 .. code-block:: text
 
@@ -139,7 +139,7 @@ The rows of the specification are given in the following table, with the minimum
 4.2 Design rules of the IP
 --------------------------
 
-The IP's own rows, which hold its design rules beside the specification's rows, are given in the following table from the same run. The noise row at 30 nV/rtHz and the two gain rows at -0.5 and +2.0 dB keep margin under the specification's rows for a second band, whose switches and halved capacitors would cost gain and noise in both bands. The power-down rows are described in section 5.
+The IP's own rows, which hold its design rules beside the specification's rows, are given in the following table from the same run. The noise row at 30 nV/rtHz and the two gain rows at -0.5 and +2.0 dB were set before the second band was built, to keep margin for its switches and halved capacitors, and they hold with the switches in the circuit. The band-2 rows are given in section 6.2. The power-down rows are described in section 5.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part own
@@ -280,10 +280,73 @@ The 1 us window shows that the filter is not yet working 1 us after the edge at 
 
 No other bench leaves pd high. Every bench of the whole filter ties pd to 0 V through the shared fixture. The bias and output-stage benches and the model's block runs tie it to 0 V in their own instances of ppf_bias and, where they hold buffers, of ppf_buffer. The buffer benches take their bias from the bias cell's netlist through benches/buffer_fixture.inc, where pd is tied to 0 V on the buffer and on the bias, and the rcpf bench has no bias cell. Every other figure in this datasheet is therefore taken with the IP running.
 
-6. Typical curves
+6. Band selection
 =================
 
-6.1 Image rejection
+6.1 Banks and switches
+----------------------
+
+Each phase's capacitor in every stage of the RCPF is split into a fixed half and a bank half of exactly the same size, two units of the drawn array each. The fixed half joins the stage's input phase to its output. The bank joins the same input phase to its own plate, and a PMOS switch joins that plate to the stage output, so the switch carries only the bank's current and sits at the bottom plate. The switches are PMOS because the core's common mode, about 0.77 V at slow_hot, leaves an NMOS no overdrive. With band at 0 V every switch is on, the banks add to the fixed halves and the filter is band 1, the specification's band. With band at vdd every switch is off, the poles double to 11.9, 19.7 and 32.5 MHz at typical and the filter is band 2. An inverter in the core makes bandb, which turns on a long PMOS hold from each off bank's plate to vdd, so that the plate never floats and stays up in power-down. The hold is at least 100 times the bank's reactance at 14 MHz at every corner, so the off bank is a shunt from the stage's input phase through the plate's own capacitance. It loads the four phases alike, so it moves the poles and not the zeros, and the band-2 zeros are set by R and the fixed half alone. The devices of each stage are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Fixed half and bank (pF)
+     - Switch W/L (um)
+     - Switch Ron, slow_cold (ohm)
+     - omega Ron C_bank at 14 MHz
+     - Hold W/L (um)
+     - Least hold against the bank at 14 MHz
+   * - 1
+     - 5.33 and 5.33
+     - 88/0.13, 8 fingers
+     - 61.9
+     - 0.029
+     - 0.15/6
+     - 130 times (278 kohm, fast_cold)
+   * - 2
+     - 2.31 and 2.31
+     - 40/0.13, 4 fingers
+     - 136
+     - 0.028
+     - 0.15/12
+     - 120 times (589 kohm, fast_cold)
+   * - 3
+     - 0.98 and 0.98
+     - 16/0.13, 2 fingers
+     - 339
+     - 0.029
+     - 0.15/28
+     - 158 times (1.83 Mohm, slow_cold)
+
+Ron is the model bench's device run at the core's common mode, slow_cold being its highest corner. The holds' least resistance comes from an operating point of each hold alone at the five corners with 1 mV across it. The switches are sized for omega Ron C_bank of about 0.03 rather than for a small phase, because an on switch's capacitance, about 1.75 fF per um of width, loads every core node in band 1 and costs gain and noise there ("wakiq-polyphase architecture", section 12.2). With the banks drawn, band 1 first read -0.45 dB at fast_hot, where the core without banks had read -0.34 dB, and the output stage's Rs of 856 ohm now centres the band-1 gain in the own rows' window of -0.5 to +2.0 dB ("Design notes", notes 9.3 and 9.7).
+
+The band is a static control. Its change was not simulated. By the holds' resistance and the banks, an off bank's plate settles to vdd with a time constant of at least 1.4 us (stage 2 at fast_cold, 589 kohm into 2.31 pF), and a bank switched in settles through its switch in nanoseconds.
+
+6.2 Band 2
+----------
+
+Band 2 is judged by the IP's own rows at every corner: image rejection of at least 32 dB over 14 to 28 MHz, passband gain within 0 plus or minus 3 dB over 14 to 28 MHz, THD of at most -45 dBc at 400 mVppd and 20 MHz, image rejection of a 20 MHz tone from power-up of at least 32 dB, and at typical noise of at most 40 nV/rtHz at 20 MHz and 30 mismatch samples of at least 28 dB at 20 MHz. Their benches (ac2, thd2, noise2 and function2) are those of band 1 with band at vdd and the tone at 20 MHz. The model bench compares the model with transistors at 20 MHz in band 2 as well (section 9). The rows are given in the following table from |run|, extracted core. The band-1 rows of section 4 are read with the switches in the circuit.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part band2
+   :end-before: .. end band2
+
+Image rejection and passband gain against frequency in band 2 are shown below, from the same run. The floor over 14 to 28 MHz is the same 44.9 dB as band 1's over 7 to 14 MHz. Band 2 reads about 1.0 dB less gain than band 1 at each corner (-1.31 to 1.17 dB against -0.33 to 1.86 dB), because the core's fixed capacitances (its wiring, the off banks' plates and the output stage's input) weigh twice against half the capacitance.
+
+.. figure:: datasheet_irr_band2.png
+
+   Image rejection in band 2, worse port, at the five corners and 30 mismatch samples at tt (|run|, extracted core).
+
+.. figure:: datasheet_gain_band2.png
+
+   Passband gain in band 2, abs(T11 + j T12) at port 1 and abs(T21 + j T22) at port 2 (|run|, extracted core).
+
+7. Typical curves
+=================
+
+7.1 Image rejection
 -------------------
 
 Image rejection against frequency at every corner is shown below, with the 30 mismatch samples at tt in grey. Each curve is the worse of the two output ports, formed by the superposition code from the ac bench's data. The three notches move together with the RC product over the corners, and the band from 7 to 14 MHz stays within the equiripple region at every corner.
@@ -292,16 +355,16 @@ Image rejection against frequency at every corner is shown below, with the 30 mi
 
    Image rejection, worse port, at the five corners and 30 mismatch samples at tt (|run|, extracted core).
 
-6.2 Passband gain
+7.2 Passband gain
 -----------------
 
-The passband gain of both ports at every corner is shown below. Over 7 to 14 MHz it lies between -0.34 dB (fast_hot) and +1.77 dB (fast_cold), within the own rows' -0.5 and +2.0 dB. The gain falls by 0.4 to 0.6 dB across the band at every corner.
+The passband gain of both ports at every corner is shown below. Over 7 to 14 MHz it lies between -0.33 dB (fast_hot) and +1.86 dB (fast_cold), within the own rows' -0.5 and +2.0 dB, with the bank switches in. The gain falls by 0.46 to 0.60 dB across the band at every corner. Band 2's curves are in section 6.2.
 
 .. figure:: datasheet_gain.png
 
    Passband gain, abs(T11 + j T12) at port 1 and abs(T21 + j T22) at port 2 (|run|, extracted core).
 
-6.3 Noise
+7.3 Noise
 ---------
 
 The output noise density of each port from .noise is referred to that port's own source, as ngspice's .noise refers it (onoise of port k over abs(Tkk)). It reads 27.2 nV/rtHz at 10 MHz at typical. The noise bench also prints the coherent referral to the passband gain, which reads half as much (13.6 nV/rtHz) because abs(T12) nearly equals abs(T11).
@@ -316,16 +379,16 @@ The noise bench also writes each device's noise, and the share of each block, re
    :start-after: .. part noise
    :end-before: .. end noise
 
-6.4 Distortion
+7.4 Distortion
 --------------
 
-The harmonics of both outputs at tt, with both ports driven in quadrature at 400 mVppd and 10 MHz, are shown below. They are fitted over the last 16 periods of the thd bench's transient, as the THD measurement does. The third harmonic dominates, and the even harmonics stay below -105 dBc because the chain is fully differential. The output stage sets the THD. The whole filter reads -54.7 dBc here, and the output stage alone reads -54.7 dBc at the same corner (section 4.4).
+The harmonics of both outputs at tt, with both ports driven in quadrature at 400 mVppd and 10 MHz, are shown below. They are fitted over the last 16 periods of the thd bench's transient, as the THD measurement does. The third harmonic dominates, and the even harmonics stay below -105 dBc because the chain is fully differential. The output stage sets the THD. The whole filter reads -54.2 dBc here, and the output stage alone reads -54.3 dBc at the same corner (section 4.4). Band 2 reads -56.5 dBc at 20 MHz at tt (section 6.2).
 
 .. figure:: datasheet_thd.png
 
    Harmonics 2 to 9 against the fundamental at tt (|run|, extracted core).
 
-6.5 Start-up
+7.5 Start-up
 ------------
 
 The bias core's current after a 100 ns supply ramp from 0 V is shown below at every corner, read as the voltage across the core resistor against its value in the bench's operating point. The start-up time of each run is taken when every watched bias node (the core, the Vbe/R loop, pbias, ntail, vg_buf and vg_pair) enters and stays within 2 % of its running value. The Vbe/R loop's kick device carries at most 0.088 % of the loop current at the operating point and at the end of every start (fast_hot), against the own row's 1 %.
@@ -334,10 +397,10 @@ The bias core's current after a 100 ns supply ramp from 0 V is shown below at ev
 
    Core current against time from 90 % of vdd, first start of the startup bench (|run|, extracted core).
 
-7. Mismatch
+8. Mismatch
 ===========
 
-7.1 Element mismatch
+8.1 Element mismatch
 --------------------
 
 The kit's mismatch libraries give rppd a sheet term of 1.5 % um / sqrt(W L) and width and length terms of 0.01 um^1.5 each, and cap_cmim a term of 1 % um / sqrt(W L) on the whole capacitor. The resulting sigmas of the schematic elements of each stage, and the 3-sigma mismatch of the RC product of two elements, are given in the following table. They come from the kit's equations at tt.
@@ -352,7 +415,7 @@ The equations were checked against ngspice 45 with 200 seeded units of every sta
    :start-after: .. part units
    :end-before: .. end units
 
-7.2 Nodal Monte Carlo of the RCPF alone
+8.2 Nodal Monte Carlo of the RCPF alone
 ---------------------------------------
 
 The RCPF alone was analysed by nodal AC analysis (measure/nodal_montecarlo.py) with the element values of the ppf_rcpf schematic at tt, including the rppd heads and end capacitances and the series resistance of cap_cmim. Every phase is driven through 20 ohm, the buffer's output resistance, and every output is loaded with 327 fF, the output stage's input capacitance at 10 MHz at tt (model bench), as the rcpf bench does. Without mismatch the nodal network agrees with the rcpf bench on the schematic core to within 0.01 dB in image rejection and 0.001 dB in gain (``signoff sim signoff/ppf_rcpf.toml rcpf --corner tt --schematic``, run on this circuit). Each resistor and capacitor was drawn with its own mismatch, 4000 samples at seed 1, and the image rejection at 10 MHz was formed from the four transfers as the superposition code forms it, the worse of the two ports.
@@ -369,26 +432,26 @@ The distribution of the 30 samples of the whole filter at tt is given beside it 
 
 The nodal analysis and ngspice agree on the RCPF alone, within 0.3 dB in mean and spread. The whole filter sits about 3.7 dB lower in mean because its samples carry more than the RCPF's element mismatch. They also carry the mismatch of the buffers and of the output stages, and the extracted wiring of the core. Without mismatch the whole filter rejects the image at 10 MHz by 62.0 dB in this run, against 66.3 dB for the RCPF schematic alone in the nodal analysis and in the rcpf bench. The nodal analysis carries none of these. Its spread is also wider in dB, because the same random image added to the larger nominal image of the extracted core moves the rejection less. The worst of the 30 samples of the whole filter reads 53.6 dB, 25.6 dB above the specification's 28 dB.
 
-7.3 Image budget at 10 MHz
+8.3 Image budget at 10 MHz
 --------------------------
 
-The image that each term of the architecture's budget adds at 10 MHz at tt, relative to the wanted signal, is compared in the following table with the nodal analysis ("wakiq-polyphase architecture", section 4.2). A random term is read as three times the RMS length of the vector that it adds to the nominal image. Note that the budget's R ratio term of 1.2e-3 is such an image, and not the mismatch of an RC product, which reaches 3.7e-3 to 5.2e-3 at 3 sigma in one stage (section 7.1). With the 20 ohm source and the 327 fF load the nodal R ratio term comes out 7 % below the budget's figure.
+The image that each term of the architecture's budget adds at 10 MHz at tt, relative to the wanted signal, is compared in the following table with the nodal analysis ("wakiq-polyphase architecture", section 4.2). A random term is read as three times the RMS length of the vector that it adds to the nominal image. Note that the budget's R ratio term of 1.2e-3 is such an image, and not the mismatch of an RC product, which reaches 3.7e-3 to 5.2e-3 at 3 sigma in one stage (section 8.1). With the 20 ohm source and the 327 fF load the nodal R ratio term comes out 7 % below the budget's figure.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part budget
    :end-before: .. end budget
 
-8. Model
+9. Model
 ========
 
-8.1 Equations
+9.1 Equations
 -------------
 
 The real-number SystemVerilog model (model/) is written as the node equations of the filter. The RCPF carries a separate R for each phase of each stage and a separate capacitor in two halves, the fixed half from the stage's input phase to its output and the bank half from the same input phase to the bank's plate. It also carries the capacitance of every node to ground and between nodes (phase to phase, across stages and to the core's substrate net). The core's 16 nodes, its substrate and the 12 bank plates make 29 nodes. Each buffer is a gain, a first-order high-pass corner and an output resistance per phase, and each output stage a gain and an input capacitance per input. The network is integrated by the trapezoidal rule at 0.5 ns. Both ports are driven in turn by a cosine at the band's tone, and each output's phasor is taken by correlation over whole periods after settling, so that both records last 6 us. The image rejection is then formed from the four phasors exactly as the superposition code forms it.
 
 The band is a parameter of the model. In band 1 each bank is in series with its switch's on resistance Ron to the stage output. Ron adds a real part to the capacitor branch, which fills each notch a little. In band 2 the switch is off and the plate is held to vdd by its hold. The plate's own capacitance to AC ground (the off switch, the hold and the plate's wiring), in series with the bank, is then a shunt from the stage's input phase. It loads the four phases alike, so it moves the poles but not the zeros, and the band-2 zeros are set by R and the fixed half alone ("wakiq-polyphase architecture", section 12.2). The model also carries the hold's resistance and the off switch's leakage from the plate to the output, which is a branch across the fixed half. The leakage resistance is lowest at fast_hot, 0.38 Mohm in stage 1, where the hold pulls the plate up against it and the plate settles 60 mV below vdd (model bench device run, fast_hot).
 
-8.2 Parameters
+9.2 Parameters
 --------------
 
 The model bench writes one parameter file for each band at each corner, with the entries in the following table. Each line holds a name, two indices and a value.
@@ -455,12 +518,12 @@ The model bench writes one parameter file for each band at each corner, with the
 
 Nodes 0 to 15 are the core's levels (4 level + phase), node 16 its substrate and node 17 + 4 (stage - 1) + phase the bank plate of that stage and phase. A file holds only its own band's switch entries.
 
-8.3 Fit at each corner
+9.3 Fit at each corner
 ----------------------
 
-The model bench fits the model at each corner of the sign-off run from block runs of the same netlists that the other benches simulate. The core's capacitances are read from its netlist, with the values of cap_cmim and of rppd's capacitance to its body taken from AC runs of each device geometry at the corner. Each bank's switch and hold are run together at the corner in the state of each band, with the output at the core's common mode and the plate driven through 1 F, so that the plate sits at the DC level that its devices give it. Their admittances at 10 MHz give Ron, the hold, the leakage and the capacitance of the plate and the output to ground. The model is reciprocal, so it keeps the off switch's conductance from the plate into the output and not the smaller one seen from the output. Each stage's R is then fitted in band 1, one scale for its four phases, so that the model's six image notches (three at each output port) match those of an AC run of the core alone (benches/model_core.sp). Band 2 takes the same R, and its six notches are compared with a band-2 run of the core alone (benches/model_core2.sp). The buffers' gain, high-pass corner and output resistance and the output stages' gain and input capacitance come from AC runs of those blocks at the corner, at 10 and 20 MHz, biased by ppf_bias. The bench then runs the model in Verilator and in Icarus Verilog in both bands, and the whole circuit in AC in each band, as the ac bench drives it and with band at vdd for band 2 (benches/ac2.sp). Band 2 is judged at 20 MHz by the own rows model_agreement2, model_gain2_low and model_gain2_high, which hold the model within 3 dB of the transistors and its passband gain to 0 plus or minus 3 dB. The buffer's output resistance and the output stage's input capacitance at tt also set the source and the load of the rcpf bench and of the nodal analysis (section 7.2).
+The model bench fits the model at each corner of the sign-off run from block runs of the same netlists that the other benches simulate. The core's capacitances are read from its netlist, with the values of cap_cmim and of rppd's capacitance to its body taken from AC runs of each device geometry at the corner. Each bank's switch and hold are run together at the corner in the state of each band, with the output at the core's common mode and the plate driven through 1 F, so that the plate sits at the DC level that its devices give it. Their admittances at 10 MHz give Ron, the hold, the leakage and the capacitance of the plate and the output to ground. The model is reciprocal, so it keeps the off switch's conductance from the plate into the output and not the smaller one seen from the output. Each stage's R is then fitted in band 1, one scale for its four phases, so that the model's six image notches (three at each output port) match those of an AC run of the core alone (benches/model_core.sp). Band 2 takes the same R, and its six notches are compared with a band-2 run of the core alone (benches/model_core2.sp). The buffers' gain, high-pass corner and output resistance and the output stages' gain and input capacitance come from AC runs of those blocks at the corner, at 10 and 20 MHz, biased by ppf_bias. The bench then runs the model in Verilator and in Icarus Verilog in both bands, and the whole circuit in AC in each band, as the ac bench drives it and with band at vdd for band 2 (benches/ac2.sp). Band 2 is judged at 20 MHz by the own rows model_agreement2, model_gain2_low and model_gain2_high, which hold the model within 3 dB of the transistors and its passband gain to 0 plus or minus 3 dB. The buffer's output resistance and the output stage's input capacitance at tt also set the source and the load of the rcpf bench and of the nodal analysis (section 8.2).
 
-8.4 Figures
+9.4 Figures
 -----------
 
 The figures of the model bench in |run| are given in the following table, with the block figures that the model takes at each corner. That run was made before the core had its banks, so it holds band 1 alone.
@@ -569,8 +632,8 @@ The speed figures are band 1's. They compare the model's two records of 6 us eac
 
 A slip in a buffer or an output stage that is the same on every phase does not move the image rejection of a four-fold symmetric network (design review D5). The model's own gain rows therefore hold its passband gain to 0 plus or minus 3 dB, and the planted fault outstage_loads_long (both output-stage loads drawn 9.95 um long in place of 5.95 um) is entered twice. It fails the passband gain row on transistors (5.01 dB at slow_cold) and the model's gain row (4.76 dB at slow_cold), and signoff reports both caught in |run|.
 
-9. Layout
-=========
+10. Layout
+==========
 
 Only the RCPF core is drawn. Each stage is its own 4 x 4 array of unit capacitors in which every row and column holds each phase once. Each phase's fixed half is a pair of units mirrored through the array centre in the top and bottom rows, and its bank a pair in the middle rows, so both halves keep their centroid at the centre and every phase has the same neighbours. A ring of narrow dummy strips surrounds each array, and in stages 1 and 2 a vss shield stands between the columns. Each stage's resistors are split into two series halves, interdigitated with a dummy bar at each end. The four phases are routed with equal length and equal neighbours. Each stage's bank switches and holds stand in one n-well, one unit a phase at equal pitch, those of stages 2 and 3 over their own arrays and those of stage 1 over stage 2, beside the band inverter. The drawn core is shown below.
 
@@ -584,7 +647,7 @@ The core alone is judged by its own sign-off configuration, whose figures are gi
    :start-after: .. part core
    :end-before: .. end core
 
-10. Limitations
+11. Limitations
 ===============
 
 The following are not covered by this datasheet or by the runs behind it.
@@ -592,10 +655,12 @@ The following are not covered by this datasheet or by the runs behind it.
 - The buffers, the output stages and the bias are not drawn. Their figures come from schematics with the kit's wire loads, and their own rows are met on the schematic only (section 4.4).
 - The model holds each buffer and output stage to one real gain at each band's tone, so it is fitted for the figures at 10 and 20 MHz and does not follow the gain's slope over either band.
 - The start-up fault (the start-up device left open) fails the start-up row at tt, slow_cold and fast_cold only. At slow_hot and fast_hot the core starts from leakage within the 2 us row (1.31 and 0.73 us), so the fault is not seen at those corners.
-- The IP has no second centre frequency.
+- A change of band was not simulated. Each band is judged as a static state from its own operating point.
+- Band 2 is judged by the IP's own rows, as the specification has none for it, and its mismatch by 30 samples at tt only.
 - The supply current in power-down is bounded at tt only. At the hot corners it is leakage, and it is printed only (section 5.2).
 - The wake-up was simulated from the settled powered-down state only, the operating point with pd high. A wake-up soon after a power-up with pd high, or after a short stay in power-down, and repeated cycles were not simulated.
 - Noise comes from .noise only. No transient noise was simulated.
-- Mismatch was run at tt only, with 30 samples of the whole filter.
+- Mismatch was run at tt only, with 30 samples of the whole filter in each band.
+- Power-down and wake-up were simulated in band 1 only.
 - The corner crossings outside the five sign-off corners were run once outside CI ("Operating points", section 3), and are not part of these tables.
-- THD counts harmonics 2 to 9 of one 10 MHz tone at 400 mVppd. Intermodulation and the input range above full scale were not simulated.
+- THD counts harmonics 2 to 9 of one tone at 400 mVppd, 10 MHz in band 1 and 20 MHz in band 2. Intermodulation and the input range above full scale were not simulated.

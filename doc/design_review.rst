@@ -50,7 +50,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - The image-rejection budget mixed rows and summing rules.
      - moderate
      - One column per row, systematic terms linear and random terms RSS at 3 sigma.
-     - The ac bench's 30 mismatch samples at tt, worst 53.63 dB at 10 MHz with the core extracted, against 4000 samples of a nodal Monte Carlo of the RCPF alone with the kit's mismatch equations and 300 ngspice samples of the RCPF schematic alone (datasheet, section 7). With the core driven through the super source follower's 20 ohm and loaded by the output stage's 327 fF, the nodal run puts the R ratio term at 1.12e-3 and the C ratio term at 9.5e-5 at 3 sigma, against the budget's 1.2e-3 and 1e-4 (9.4e-4 and 9.3e-5 with the former 180 ohm and 89 fF), and its mean worst of 30 samples at 57.3 dB against 57.0 dB in ngspice.
+     - The ac bench's 30 mismatch samples at tt, worst 53.63 dB at 10 MHz with the core extracted, against 4000 samples of a nodal Monte Carlo of the RCPF alone with the kit's mismatch equations and 300 ngspice samples of the RCPF schematic alone (datasheet, section 8). With the core driven through the super source follower's 20 ohm and loaded by the output stage's 327 fF, the nodal run puts the R ratio term at 1.12e-3 and the C ratio term at 9.5e-5 at 3 sigma, against the budget's 1.2e-3 and 1e-4 (9.4e-4 and 9.3e-5 with the former 180 ohm and 89 fF), and its mean worst of 30 samples at 57.3 dB against 57.0 dB in ngspice.
 
 2. Second review of the plan
 ============================
@@ -140,7 +140,7 @@ The first cut was reviewed once it had landed, on the circuits as built and on t
 4. Review of the signed-off filter and the plan for the modes
 =============================================================
 
-The filter was reviewed again once the specification had been built and signed off, on the circuits and waveforms as built and on the plan for a power-down mode, a second band and each leaf judged alone ("wakiq-polyphase architecture", section 12). The reviewers used a nodal model of the extracted core and the kit's model cards, and read the sign-off run's waveforms at slow_cold and fast_hot. No requirement was eased. The findings, the fixes and the test or run that covers each one are listed in the following table. The runs named are ``signoff run signoff/polyphase.toml`` on this circuit (core extracted, other blocks on their schematics) unless another is given. The second band itself is not built yet, so its part of E1 to E3 is covered only by the margin it needs.
+The filter was reviewed again once the specification had been built and signed off, on the circuits and waveforms as built and on the plan for a power-down mode, a second band and each leaf judged alone ("wakiq-polyphase architecture", section 12). The reviewers used a nodal model of the extracted core and the kit's model cards, and read the sign-off run's waveforms at slow_cold and fast_hot. No requirement was eased. The findings, the fixes and the test or run that covers each one are listed in the following table. The runs named are ``signoff run signoff/polyphase.toml`` on this circuit (core extracted, other blocks on their schematics) unless another is given. The second band was built afterwards, and the covering runs of E1 to E3 are those of the built band.
 
 .. list-table::
    :header-rows: 1
@@ -155,17 +155,17 @@ The filter was reviewed again once the specification had been built and signed o
      - Bank switches sized for 0.5 degree would put about 1.75 fF/um on every core node, 5.5 % of each stage's C, and take the band-1 gain at fast_hot from -1.87 to about -3.2 dB and the noise at typical to about 40 nV/rtHz.
      - serious
      - Switches sized for omega Ron C_bank of about 0.035, with each bank's Ron in the model, and the output stage's noise lowered and its gain raised before the banks are added. This step makes that room: the noise at 10 MHz falls from 36.8 to 27.2 nV/rtHz and the gain lies within -0.34 and +1.77 dB ("Design notes", notes 2.3 and 3.6).
-     - Own rows noise_margin (27.2 nV/rtHz against 30) and gain_centred_low and gain_centred_high (-0.34 to 1.77 dB against -0.5 to +2.0 dB at the five corners). The switches themselves, and the band-1 rows with them in the circuit, are not built yet.
+     - Every band-1 row with the switches in the circuit and the core extracted, at the five corners. The switches are 88, 40 and 16 um wide, omega Ron C_bank 0.029 at 14 MHz at slow_cold, the highest Ron (model bench). The band-1 gain reads -0.33 to 1.86 dB (gain_centred_low and gain_centred_high met) and the noise 27.3 nV/rtHz at tt (noise_margin met), with the output stage's Rs at 856 ohm ("Design notes", note 9.7). The model carries each bank's Ron and meets its band-1 rows (model_agreement 0.05 dB at worst).
    * - E2
      - Band 2 halves C but not the core's fixed capacitances, which then weigh twice, and reads about -3.5 dB at fast_hot and 38.6 to 41.0 nV/rtHz at 20 MHz.
      - serious
      - The gain is raised and centred and the noise lowered before band 2 is built. The buffer became a super source follower, whose 20 ohm output resistance removes most of its 1.1 to 1.6 dB loss into the core, and the output stage runs at 400 uA a tail with an 8 pF gate coupling.
-     - The rows of E1. The noise bench also prints each block's noise at 20 MHz in band 1: 25.0 nV/rtHz in all at tt, of which the output stage gives 17.8 and the RCPF 16.5 (measure/noise_contributors.py). Band 2's own rows are not built yet.
+     - Band 2's own rows at the five corners with the core extracted: gain -1.31 to 1.17 dB over 14 to 28 MHz (gain2_low and gain2_high), noise 28.2 nV/rtHz at 20 MHz at tt (noise2), THD -56.0 dBc at worst (thd2), and the model's band-2 gain -0.76 to 0.76 dB (model_gain2_low and model_gain2_high).
    * - E3
      - An off bank is a shunt from the stage's input phase to AC ground, so shrinking the fixed part to make up for it raises every band-2 notch by 6 to 9 % and the floor falls to 40.5 dB at fast_cold.
      - moderate
      - The fixed part and the bank are each exactly half of the present capacitor.
-     - Not built yet. It is covered when the second band is built, by band 2's image rejection over 14 to 28 MHz at every corner.
+     - Band 2's image rejection over 14 to 28 MHz, 44.88 dB at worst over the five corners for the whole filter (irr_band2) and 44.88 dB for the core alone (core_irr_band2, ``signoff run signoff/ppf_rcpf.toml``). The model's band-2 notches, with band 1's fitted R, lie within 0.045 % of the extracted core's at every corner (model bench), and the model meets the transistors within 0.10 dB at 20 MHz (model_agreement2).
    * - E4
      - The power-down clamps turn the start-up's sense device MS1 fully on. With the start node free MS3 bridges the clamps (about 100 uA), and with it held at vss MS1 alone still sinks 1 to 2.5 uA.
      - moderate

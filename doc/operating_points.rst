@@ -566,4 +566,4 @@ The RCPF core sets the worst figure, 54.47 dB alone at 10 MHz and 43.17 dB over 
 
 In the core the rppd set the figure. With the mismatch on in the rppd alone the earlier run gave 53.50 dB at 10 MHz, and in the cap_cmim alone 60.77 dB (scratch copies of the same target, not kept). The bars are 3 um wide, so the kit gives them sigma R of 0.17, 0.15 and 0.12 % in stages 1 to 3 against 0.012 to 0.028 % for the units of C. Bars sqrt(2) as wide at the same number of squares would double their area, add about 0.0015 mm2 to the drawn core and lower the core's image by about 1.8 dB by estimate. The aim of 55 dB at 10 MHz of 200 samples is therefore not met (53.81 dB). The change is a redraw of the core, and it is left for the second band's banks, which redraw every stage of the core.
 
-With no block's mismatch on the bench reads 61.55 dB at 10 MHz and 44.87 dB over the band, against 62.03 and 44.89 dB in the run without mismatch. With mm_ok=0 the kit's rppd and rhigh still sit one sigma of each term off their nominal values, as noted in the datasheet (section 7.1). A scratch copy of the library without that offset gave 62.03 and 44.89 dB for the same variant.
+With no block's mismatch on the bench reads 61.55 dB at 10 MHz and 44.87 dB over the band, against 62.03 and 44.89 dB in the run without mismatch. With mm_ok=0 the kit's rppd and rhigh still sit one sigma of each term off their nominal values, as noted in the datasheet (section 8.1). A scratch copy of the library without that offset gave 62.03 and 44.89 dB for the same variant.

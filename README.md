@@ -73,7 +73,7 @@ Rows marked own are the project's checks of its own design rules, beside the spe
 
 All five planted faults are caught. The start-up device left open fails the start-up row at tt, slow_cold and fast_cold. At the hot corners the core starts from leakage within the row, so the fault shows only at the other three corners. The Q buffer's outputs exchanged at the RCPF fail the band image-rejection row at every corner, and the layout fault fails LVS. The output stage's loads drawn 9.95 um long in place of 5.95 um fail the passband gain row on transistors (5.01 dB at slow_cold, four corners outside) and, entered a second time, the model's own gain row (4.76 dB at slow_cold). The start-up sense left without its series switch draws 2.30 uA in power-down at tt and fails that row.
 
-The real-number model (`model/`) is fitted at each corner from block runs that its bench makes in the same sign-off run. The extracted core's capacitances are read from its netlist, each stage's R is fitted to the core block's six image notches (within 0.008 % at every corner), and the buffers and output stages come from their own AC runs. At tt the model rejects the image at 10 MHz by 61.97 dB against 62.03 dB on transistors, and Verilator and Icarus give the same phasors. Its two records of 6 us (one a port) take 0.041 s in Verilator and 1.7 s in Icarus with the simulator's start, against 29.1 s of analysis time for an ngspice transient of the whole circuit over one such record (model bench at tt). The model is described in the datasheet (`doc/datasheet.rst`, section 8).
+The real-number model (`model/`) is fitted at each corner from block runs that its bench makes in the same sign-off run. The extracted core's capacitances are read from its netlist, each stage's R is fitted to the core block's six image notches (within 0.008 % at every corner), and the buffers and output stages come from their own AC runs. At tt the model rejects the image at 10 MHz by 61.97 dB against 62.03 dB on transistors, and Verilator and Icarus give the same phasors. Its two records of 6 us (one a port) take 0.041 s in Verilator and 1.7 s in Icarus with the simulator's start, against 29.1 s of analysis time for an ngspice transient of the whole circuit over one such record (model bench at tt). The model is described in the datasheet (`doc/datasheet.rst`, section 9).
 
 The corner crossings of `make crossings`, run on this circuit, are summed up in "Operating points", section 3. Every row holds there, the passband gain reads -0.34 to 1.99 dB, and every device keeps at least 63.4 mV above its knee.
 
