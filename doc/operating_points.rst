@@ -2,10 +2,12 @@
 Operating points
 ================
 
+The figures below were taken on the filter before its second band was built, that is without the core's bank switches and with the output stage's Rs at 870 ohm, unless a section names a later run. The bank switches load only the core, and Rs sets only the output stage's degeneration, so the bias currents, the buffers' operating points and the levels of sections 1 and 5 are unchanged, while the output stage's and the core's figures move by the amounts the README and the datasheet give from the sign-off run of the banked filter.
+
 1. Typical corner
 =================
 
-The filter is biased from ppf_bias. Its constant-gm core sets the buffers' sinks and current sources, a blend of the core's PTAT current and a Vbe/R current from a substrate pnp sets ntail, and two replicas set vg_buf for the followers and vg_pair for the output pairs' gates. Each buffer is a super source follower, in which the sink MS holds the follower MF's current and the shunt MH and the current source MC share the load current. The figures below come from the sign-off run ``signoff run signoff/polyphase.toml`` at tt (1.2 V, 27 C), in which the RCPF core is the extracted layout and the other blocks are their schematic netlists. The supply, core, current-source and tail currents, V_cs, vg_pair and the tail product come from the startup bench's operating point. The RCPF common mode and the load drop are taken by the thd bench over the last 16 periods of a full-scale quadrature tone (400 mVppd per port at 10 MHz). The currents of MF, MS, MH, MN5 and its parts and MN10, and the tail drains, come from an operating point of the startup bench's deck in a scratch copy, not kept in the project, on the circuit before the power-down hold, except MH's, which is taken from an operating point of this circuit (scratch deck, every block on its schematic). MC's wider gate diode raised MH's share from 55 to 58 uA, and the supply current above, 60 uA higher than before, is this circuit's.
+The filter is biased from ppf_bias. Its constant-gm core sets the buffers' sinks and current sources, a blend of the core's PTAT current and a Vbe/R current from a substrate pnp sets ntail, and two replicas set vg_buf for the followers and vg_pair for the output pairs' gates. Each buffer is a super source follower, in which the sink MS holds the follower MF's current and the shunt MH and the current source MC share the load current. The figures below come from the sign-off run ``signoff run signoff/polyphase.toml`` at tt (1.2 V, 27 C), in which the RCPF core is the extracted layout and the other blocks are their schematic netlists. The supply, core, current-source and tail currents, V_cs, vg_pair and the tail product come from the startup bench's operating point. The RCPF common mode and the load drop are taken by the thd bench over the last 16 periods of a full-scale quadrature tone (400 mVppd per port at 10 MHz). The currents of MF, MS, MH, MN5 and its parts and MN10, and the tail drains, come from an operating point of the startup bench's deck in a scratch copy, not kept in the project, on the circuit before the power-down hold, except MH's, which is taken from an operating point of the circuit with the power-down hold (scratch deck, every block on its schematic). MC's wider gate diode raised MH's share from 55 to 58 uA, and the supply current above, 60 uA higher than before, is this circuit's.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +197,7 @@ At 1.08 V and 125 C the pair's Vgs spreads by 0.11 V between ff and ss (0.308 V 
 3. Crossings
 ============
 
-``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. It was run on the circuit before the power-down hold, with the RCPF core extracted, and its results are given in the following table. It was run again on this circuit on 2026-12-23: every row holds, the passband gain reads -0.34 to 1.99 dB, the THD -55.7 dBc at worst, the start-up 0.78 us at worst, and the least margin above a knee 63.4 mV (63.3 mV before). The tail drains come from scratch operating points of the startup deck at each crossing. ff, 125 C, 1.08 V with best-case R and C is the fast_hot corner itself, and the crossings run gives the same figures there as the sign-off run.
+``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. It was run on the circuit before the power-down hold, with the RCPF core extracted, and its results are given in the following table. It was run again on the circuit with the power-down hold on 2026-12-23: every row holds, the passband gain reads -0.34 to 1.99 dB, the THD -55.7 dBc at worst, the start-up 0.78 us at worst, and the least margin above a knee 63.4 mV (63.3 mV before). The tail drains come from scratch operating points of the startup deck at each crossing. ff, 125 C, 1.08 V with best-case R and C is the fast_hot corner itself, and the crossings run gives the same figures there as the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -474,7 +476,7 @@ The output stage fell from 29.0 to 17.4 nV/rtHz. Each tail now carries 400 uA in
 5. Power-down
 =============
 
-In power-down the divider RD1 and RD2 holds vg_buf, and through MW2 and the buffers' MY switches it also holds vg_pair and the RCPF's inputs, so the followers' gates, the RCPF and the output pairs' gates share one level. The following table sets that level against the running vg_buf and gives the current of each buffer's drain clamp MZ in use. The figures come from operating points of two scratch decks on the shared fixture and this circuit, with pd high for the hold and pd low for the rest (core extracted for the hold, every block on its schematic for MZ), not kept in the project.
+In power-down the divider RD1 and RD2 holds vg_buf, and through MW2 and the buffers' MY switches it also holds vg_pair and the RCPF's inputs, so the followers' gates, the RCPF and the output pairs' gates share one level. The following table sets that level against the running vg_buf and gives the current of each buffer's drain clamp MZ in use. The figures come from operating points of two scratch decks on the shared fixture and the circuit with the power-down hold, with pd high for the hold and pd low for the rest (core extracted for the hold, every block on its schematic for MZ), not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +523,7 @@ MZ now takes its gate from pd and carries only leakage in use, against the sink'
 6. Mismatch by block
 ====================
 
-``make mismatch-split`` runs the ac bench on 200 mismatch samples at tt, seeds 1 to 200 as signoff gives a row's samples, and runs each sample six times at its seed: with the kit's mismatch on in every block, in one block alone and in none. The blocks are the two buffers, the RCPF core, the two output stages and the bias, each with every device of its cell. A block's mismatch is switched off by mm_ok=0 on its devices in a copy of the netlist. The kit's library then draws nothing for those devices, and the devices after them would take their draws, so the bench (measure/mismatch_split.py) simulates a copy of the library in which every device draws as it does with every block on. The variant with every block on gives the ac bench's own figures at each of the 200 seeds, and the variant with none gives one figure at every seed. The run was made on 2026-12-23 on this circuit, after the power-down hold was added, with the RCPF core extracted and the other blocks on their schematics. The image rejection of the worse output port, at 10 MHz and at its lowest over 7 to 14 MHz, is given in the following table.
+``make mismatch-split`` runs the ac bench on 200 mismatch samples at tt, seeds 1 to 200 as signoff gives a row's samples, and runs each sample six times at its seed: with the kit's mismatch on in every block, in one block alone and in none. The blocks are the two buffers, the RCPF core, the two output stages and the bias, each with every device of its cell. A block's mismatch is switched off by mm_ok=0 on its devices in a copy of the netlist. The kit's library then draws nothing for those devices, and the devices after them would take their draws, so the bench (measure/mismatch_split.py) simulates a copy of the library in which every device draws as it does with every block on. The variant with every block on gives the ac bench's own figures at each of the 200 seeds, and the variant with none gives one figure at every seed. The run was made on 2026-12-23 on the circuit with the power-down hold, before the second band, with the RCPF core extracted and the other blocks on their schematics. The image rejection of the worse output port, at 10 MHz and at its lowest over 7 to 14 MHz, is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -564,6 +566,6 @@ MZ now takes its gate from pd and carries only leakage in use, against the sink'
 
 The RCPF core sets the worst figure, 54.47 dB alone at 10 MHz and 43.17 dB over the band, and the buffers follow at 57.87 dB. The output stages and the bias move no printed digit, because each port's rejection is taken through one output stage, whose gain is then the same for both sequences, and the bias feeds both buffers and both output stages alike. The same target on the circuit before the power-down hold read 52.78 dB with every block on, 55.26 dB for the buffers and 53.60 dB for the core, the review's figures. The buffers gained most: their sink reference MR and MB, which set most of their share there, is now twice as wide and ME and MG four times, so the mismatch of each buffer's currents against the other's is smaller. The core itself did not change, and its figure moved because every device added to the buffers and the bias shifts the kit's draw sequence, so a seed does not draw the same values on the two circuits.
 
-In the core the rppd set the figure. With the mismatch on in the rppd alone the earlier run gave 53.50 dB at 10 MHz, and in the cap_cmim alone 60.77 dB (scratch copies of the same target, not kept). The bars are 3 um wide, so the kit gives them sigma R of 0.17, 0.15 and 0.12 % in stages 1 to 3 against 0.012 to 0.028 % for the units of C. Bars sqrt(2) as wide at the same number of squares would double their area, add about 0.0015 mm2 to the drawn core and lower the core's image by about 1.8 dB by estimate. The aim of 55 dB at 10 MHz of 200 samples is therefore not met (53.81 dB). The change is a redraw of the core, and it is left for the second band's banks, which redraw every stage of the core.
+In the core the rppd set the figure. With the mismatch on in the rppd alone the earlier run gave 53.50 dB at 10 MHz, and in the cap_cmim alone 60.77 dB (scratch copies of the same target, not kept). The bars are 3 um wide, so the kit gives them sigma R of 0.17, 0.15 and 0.12 % in stages 1 to 3 against 0.012 to 0.028 % for the units of C. Bars sqrt(2) as wide at the same number of squares would double their area, add about 0.0015 mm2 to the drawn core and lower the core's image by about 1.8 dB by estimate. The aim of 55 dB at 10 MHz of 200 samples is therefore not met (53.81 dB). The change is a redraw of the core. When the banks were drawn the bars were kept at 3 um, because bars sqrt(2) as wide and as long lengthen every resistor row by up to 12 um (stage 3's halves from 28.83 to 40.8 um), which raises the core's bounding box by about 5,300 um2 to about 100,600 um2, over the own area row of 100,000 um2 (95,277 um2 as drawn). The banked filter's own mismatch rows read 55.33 dB at 10 MHz in band 1 and 53.67 dB at 20 MHz in band 2, each the worst of 30 samples at tt (sign-off run).
 
 With no block's mismatch on the bench reads 61.55 dB at 10 MHz and 44.87 dB over the band, against 62.03 and 44.89 dB in the run without mismatch. With mm_ok=0 the kit's rppd and rhigh still sit one sigma of each term off their nominal values, as noted in the datasheet (section 8.1). A scratch copy of the library without that offset gave 62.03 and 44.89 dB for the same variant.
