@@ -367,7 +367,7 @@ The passband gain of both ports at every corner is shown below. Over 7 to 14 MHz
 7.3 Noise
 ---------
 
-The output noise density of each port from .noise is referred to that port's own source, as ngspice's .noise refers it (onoise of port k over abs(Tkk)). It reads 27.2 nV/rtHz at 10 MHz at typical. The noise bench also prints the coherent referral to the passband gain, which reads half as much (13.6 nV/rtHz) because abs(T12) nearly equals abs(T11).
+The output noise density of each port from .noise is referred to that port's own source, as ngspice's .noise refers it (onoise of port k over abs(Tkk)). It reads 27.3 nV/rtHz at 10 MHz at typical. The noise bench also prints the coherent referral to the passband gain, which reads half as much (13.7 nV/rtHz) because abs(T12) nearly equals abs(T11).
 
 .. figure:: datasheet_noise.png
 
@@ -526,13 +526,13 @@ The model bench fits the model at each corner of the sign-off run from block run
 9.4 Figures
 -----------
 
-The figures of the model bench in |run| are given in the following table, with the block figures that the model takes at each corner. That run was made before the core had its banks, so it holds band 1 alone.
+The figures of the model bench in |run| are given in the following table, with the block figures that the model takes at each corner, in both bands.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part model
    :end-before: .. end model
 
-The model agrees with the transistors within 0.06 dB at every corner, against the specification's 3 dB, and Verilator and Icarus Verilog give the same phasors. The largest error is at tt, where 10 MHz lies 2.7 % above the extracted core's middle notch (9.74 MHz) and the rejection is highest and most sensitive to the middle stage's RC product (design review R5). Of its 0.06 dB, 0.03 dB is the trapezoidal rule's frequency warping at 0.5 ns against an exact AC solution of the same parameters, and 0.03 dB lies between that AC solution and the transistors. The model's passband gain reads 0.01 to 0.21 dB above the whole circuit's gain at 10 MHz, the most at fast_hot.
+The model agrees with the transistors within 0.05 dB at 10 MHz in band 1 and within 0.10 dB at 20 MHz in band 2 at every corner, against 3 dB, and Verilator and Icarus Verilog give the same phasors in both bands. The largest error in each band is at tt, where the tone lies 2.7 % above the extracted core's middle notch (9.74 MHz in band 1 and 19.38 MHz in band 2) and the rejection is highest and most sensitive to the middle stage's RC product (design review R5). The model's passband gain reads 0.02 to 0.23 dB above the whole circuit's gain at 10 MHz, the most at fast_hot.
 
 The model of the banked core in both bands is compared with the transistors in the following table. Its figures come from the model bench at each corner (``signoff sim signoff/polyphase.toml model --corner CORNER --schematic``), on the schematic netlists of every block, the core's included, so the model's R needs no scaling there. Verilator and Icarus Verilog give the same phasors in both bands at every corner.
 

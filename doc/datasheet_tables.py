@@ -181,7 +181,9 @@ def run_label(folder):
 
 
 # Which netlist of the RCPF core a bench ran, from the cells it was
-# given: Magic's extraction ties the rppd bodies to untied_substrate.
+# given. signoff heads an extraction "extracted by Magic". A core with
+# no substrate tap of its own has its rppd bodies on untied_substrate,
+# while the banked core's NMOS ties them to vss.
 def core_source(folder, bench, corner):
     cells = folder / bench / corner / "cells.spice"
     if not cells.is_file():
@@ -190,6 +192,8 @@ def core_source(folder, bench, corner):
     match = re.search(r"^\.subckt ppf_rcpf\b.*?^\.ends", text, re.S | re.M | re.I)
     if not match:
         return "schematic"
+    if re.search(r"^\*\s*ppf_rcpf, extracted\b[^\n]*\n\.subckt ppf_rcpf\b", text, re.M | re.I):
+        return "extracted core"
     return "extracted core" if "untied_substrate" in match.group(0) else "schematic"
 
 

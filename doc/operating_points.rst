@@ -566,6 +566,6 @@ MZ now takes its gate from pd and carries only leakage in use, against the sink'
 
 The RCPF core sets the worst figure, 54.47 dB alone at 10 MHz and 43.17 dB over the band, and the buffers follow at 57.87 dB. The output stages and the bias move no printed digit, because each port's rejection is taken through one output stage, whose gain is then the same for both sequences, and the bias feeds both buffers and both output stages alike. The same target on the circuit before the power-down hold read 52.78 dB with every block on, 55.26 dB for the buffers and 53.60 dB for the core, the review's figures. The buffers gained most: their sink reference MR and MB, which set most of their share there, is now twice as wide and ME and MG four times, so the mismatch of each buffer's currents against the other's is smaller. The core itself did not change, and its figure moved because every device added to the buffers and the bias shifts the kit's draw sequence, so a seed does not draw the same values on the two circuits.
 
-In the core the rppd set the figure. With the mismatch on in the rppd alone the earlier run gave 53.50 dB at 10 MHz, and in the cap_cmim alone 60.77 dB (scratch copies of the same target, not kept). The bars are 3 um wide, so the kit gives them sigma R of 0.17, 0.15 and 0.12 % in stages 1 to 3 against 0.012 to 0.028 % for the units of C. Bars sqrt(2) as wide at the same number of squares would double their area, add about 0.0015 mm2 to the drawn core and lower the core's image by about 1.8 dB by estimate. The aim of 55 dB at 10 MHz of 200 samples is therefore not met (53.81 dB). The change is a redraw of the core. When the banks were drawn the bars were kept at 3 um, because bars sqrt(2) as wide and as long lengthen every resistor row by up to 12 um (stage 3's halves from 28.83 to 40.8 um), which raises the core's bounding box by about 5,300 um2 to about 100,600 um2, over the own area row of 100,000 um2 (95,277 um2 as drawn). The banked filter's own mismatch rows read 55.33 dB at 10 MHz in band 1 and 53.67 dB at 20 MHz in band 2, each the worst of 30 samples at tt (sign-off run).
+In the core the rppd set the figure. With the mismatch on in the rppd alone the earlier run gave 53.50 dB at 10 MHz, and in the cap_cmim alone 60.77 dB (scratch copies of the same target, not kept). The bars are 3 um wide, so the kit gives them sigma R of 0.17, 0.15 and 0.12 % in stages 1 to 3 against 0.012 to 0.028 % for the units of C. Bars sqrt(2) as wide at the same number of squares would double their area, add about 0.0015 mm2 to the drawn core and lower the core's image by about 1.8 dB by estimate. The aim of 55 dB at 10 MHz of 200 samples is therefore not met (53.81 dB). The change is a redraw of the core. When the banks were drawn the bars were kept at 3 um, because bars sqrt(2) as wide and as long lengthen every resistor row by up to 12 um (stage 3's halves from 28.83 to 40.8 um), which by estimate raises the core's bounding box by about 5,300 um2 to about 100,600 um2, over the own area row of 100,000 um2 (95,277 um2 as drawn). The banked filter's own mismatch rows read 55.33 dB at 10 MHz in band 1 and 53.67 dB at 20 MHz in band 2, each the worst of 30 samples at tt (sign-off run).
 
 With no block's mismatch on the bench reads 61.55 dB at 10 MHz and 44.87 dB over the band, against 62.03 and 44.89 dB in the run without mismatch. With mm_ok=0 the kit's rppd and rhigh still sit one sigma of each term off their nominal values, as noted in the datasheet (section 8.1). A scratch copy of the library without that offset gave 62.03 and 44.89 dB for the same variant.

@@ -19,6 +19,10 @@ EXTRACTED = ".subckt ppf_rcpf ph0 ph90 ph180 ph270 o0 o90 o180 o270 vss\n" \
             "X0 ph0 a0 untied_substrate rppd l=20u w=3u\n.ends ppf_rcpf\n"
 SCHEMATIC = ".subckt ppf_rcpf ph0 ph90 ph180 ph270 o0 o90 o180 o270 vss\n" \
             "XR10 ph0 a0 vss rppd w=3e-6 l=28.69e-6 m=1 b=0\n.ends ppf_rcpf\n"
+BANKED    = "* ppf_rcpf, extracted by Magic\n" \
+            ".subckt ppf_rcpf ph0 ph90 ph180 ph270 o0 o90 o180 o270 vss vdd band\n" \
+            "X6 o270 net_380_36_n22_885 vss rppd l=28.83u w=3u\n" \
+            "X119 vss band bandb vss sg13_lv_nmos w=0.5u l=0.13u\n.ends ppf_rcpf\n"
 
 CONFIG = """
 [[corner]]
@@ -141,6 +145,8 @@ def test_source_from_the_cells(tmp_path):
     schematic = make_run(tmp_path / "schematic", ROWS, cells=SCHEMATIC)
     assert tables.core_source(extracted, "ac", "tt") == "extracted core"
     assert tables.core_source(schematic, "ac", "tt") == "schematic"
+    banked = make_run(tmp_path / "banked", ROWS, cells=BANKED)
+    assert tables.core_source(banked, "ac", "tt") == "extracted core"
     (extracted / "thd" / "tt" / "cells.spice").unlink()
     with pytest.raises(MeasureError):
         tables.core_source(extracted, "thd", "tt")
