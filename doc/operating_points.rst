@@ -197,7 +197,7 @@ At 1.08 V and 125 C the pair's Vgs spreads by 0.11 V between ff and ss (0.308 V 
 3. Crossings
 ============
 
-``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. It was run on the circuit before the power-down hold, with the RCPF core extracted, and its results are given in the following table. It was run again on the circuit with the power-down hold on 2026-12-23: every row holds, the passband gain reads -0.34 to 1.99 dB, the THD -55.7 dBc at worst, the start-up 0.78 us at worst, and the least margin above a knee 63.4 mV (63.3 mV before). The tail drains come from scratch operating points of the startup deck at each crossing. ff, 125 C, 1.08 V with best-case R and C is the fast_hot corner itself, and the crossings run gives the same figures there as the sign-off run.
+``make crossings`` runs the ac, thd and startup benches outside CI at four crossings of process, passives, supply and temperature. It was run on the circuit before the power-down hold, with the RCPF core extracted, and its results are given in the following table. It was run again on the circuit with the power-down hold on 2026-12-23: every row holds, the passband gain reads -0.34 to 1.99 dB, the THD -55.7 dBc at worst, the start-up 0.78 us at worst, and the least margin above a knee 63.4 mV (63.3 mV before). It was run once more on the banked filter on 2026-12-23, with the RCPF core extracted: every row holds, the passband gain reads -0.33 to 2.08 dB (2.08 dB at ff_cold_rworst, over the own row gain_centred_high, which is judged at the sign-off corners only), the THD -54.8 dBc at worst, the start-up 0.78 us at worst and the least margin above a knee 63.7 mV. The tail drains come from scratch operating points of the startup deck at each crossing. ff, 125 C, 1.08 V with best-case R and C is the fast_hot corner itself, and the crossings run gives the same figures there as the sign-off run.
 
 .. list-table::
    :header-rows: 1

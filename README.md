@@ -91,7 +91,7 @@ All six planted faults are caught. The start-up device left open fails the start
 
 The real-number model (`model/`) takes the band as a parameter and is fitted at each corner from block runs that its bench makes in the same sign-off run. The extracted core's capacitances are read from its netlist, each bank's switch and hold come from a device run at the corner (Ron in band 1, the off plate's residual, the hold and the off switch's leakage in band 2), each stage's R is fitted to the core block's six image notches in band 1 (within 0.008 % at every corner), and with that R band 2's notches lie within 0.045 % of the core block's. The buffers and output stages come from their own AC runs. At tt the model rejects the image at 10 MHz in band 1 by 61.78 dB against 61.82 dB on transistors, and at 20 MHz in band 2 by 60.27 dB against 60.37 dB, and Verilator and Icarus give the same phasors in both bands. Band 1's two records of 6 us (one a port) take 0.045 s in Verilator and 3.6 s in Icarus with the simulator's start, against 47.1 s of analysis time for an ngspice transient of the whole circuit over one such record (model bench at tt, run beside the two simulators). The model is described in the datasheet (`doc/datasheet.rst`, section 9).
 
-The corner crossings of `make crossings`, run on this circuit, are summed up in "Operating points", section 3. Every row holds there, the passband gain reads -0.34 to 1.99 dB, and every device keeps at least 63.4 mV above its knee.
+The corner crossings of `make crossings`, run on this circuit, are summed up in "Operating points", section 3. Every row holds there. The passband gain reads -0.33 to 2.08 dB, and its top, at ff_cold_rworst, lies over the own row gain_centred_high (at most 2.0 dB), which is judged at the five sign-off corners only. Every device keeps at least 63.7 mV above its knee.
 
 The drawn core alone is judged by `signoff run signoff/ppf_rcpf.toml`, whose figures are given in the following table. It passes DRC with no error and matches its schematic in LVS. Its bench drives the four phases through 20 ohm, the buffers' output resistance at 10 MHz, and loads each output with 327 fF, the output stage's input capacitance at 10 MHz (model bench, tt).
 
