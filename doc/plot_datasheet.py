@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import datasheet_tables  # noqa: E402
+import bands  # noqa: E402
 import datafile  # noqa: E402
 import function_irr  # noqa: E402
 import harmonics  # noqa: E402
@@ -34,8 +35,8 @@ SAMPLES = 30
 
 # band: bench, judged span, mismatch spot, file suffix
 BANDS   = {
-    1: ("ac",  superposition.BAND, 10e6, ""),
-    2: ("ac2", (14e6, 28e6),       20e6, "_band2"),
+    1: ("ac",  bands.BANDS[1].edges, bands.BANDS[1].spot, ""),
+    2: ("ac2", bands.BANDS[2].edges, bands.BANDS[2].spot, "_band2"),
 }
 
 

@@ -27,6 +27,13 @@ def add_option(parser):
                         help="1 (7 to 14 MHz, spot 10 MHz) or 2 (14 to 28 MHz, spot 20 MHz)")
 
 
+# A bench's tone: the band's spot, or --freq in its place
+def add_tone_options(parser):
+    options = parser.add_mutually_exclusive_group()
+    add_option(options)
+    options.add_argument("--freq", type=float, help="tone frequency in Hz, in place of the band's spot")
+
+
 # A spot figure is named for its frequency (irr_10m_db, irr_20m_db)
 def tag(frequency):
     return f"{frequency / 1e6:g}m"

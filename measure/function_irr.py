@@ -61,9 +61,7 @@ def dead_outputs(gains, passbands, window):
 def measure(argv):
     parser = datafile.ArgumentParser(prog="function_irr.py")
     parser.add_argument("rundir")
-    tone_options = parser.add_mutually_exclusive_group()
-    bands.add_option(tone_options)
-    tone_options.add_argument("--freq", type=float, help="tone frequency in Hz, in place of the band's spot")
+    bands.add_tone_options(parser)
     parser.add_argument("--passband-db", type=float, default=PASSBAND)
     options = parser.parse_args(argv)
     frequency = bands.tone(options)

@@ -34,9 +34,7 @@ def margins_by_group(table):
 def measure(argv):
     parser = datafile.ArgumentParser(prog="headroom.py")
     parser.add_argument("rundir")
-    tone_options = parser.add_mutually_exclusive_group()
-    bands.add_option(tone_options)
-    tone_options.add_argument("--freq", type=float, help="tone frequency in Hz, in place of the band's spot")
+    bands.add_tone_options(parser)
     options = parser.parse_args(argv)
     frequency = bands.tone(options)
     if not frequency > 0:

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
+import bands
 from datafile import MeasureError
 import superposition
 from superposition import sequences
@@ -18,9 +19,9 @@ STAGES     = 3
 SUBSTRATE  = 16
 BANK       = 17
 NODES      = 29
-TONE       = 10e6
+TONE       = bands.BANDS[1].spot
 NOTCHES    = 3
-BANDS      = (1, 2)
+BANDS      = tuple(bands.BANDS)
 
 # Nets joined by less than this are one net, and resistors above the
 # second limit are the extractor's floating-node ties, so open.

@@ -38,9 +38,7 @@ def figure_name(signal):
 def measure(argv):
     parser = datafile.ArgumentParser(prog="thd.py")
     parser.add_argument("rundir")
-    tone_options = parser.add_mutually_exclusive_group()
-    bands.add_option(tone_options)
-    tone_options.add_argument("--freq", type=float, help="tone frequency in Hz, in place of the band's spot")
+    bands.add_tone_options(parser)
     parser.add_argument("--signals", nargs="+", default=["out_i", "out_q"])
     parser.add_argument("--beside", nargs="+", default=[])
     options = parser.parse_args(argv)
