@@ -320,7 +320,7 @@ Each phase's capacitor in every stage of the RCPF is split into a fixed half and
      - 0.15/28
      - 158 times (1.83 Mohm, slow_cold)
 
-Ron is the model bench's device run at the core's common mode, slow_cold being its highest corner. The holds' least resistance comes from an operating point of each hold alone at the five corners with 1 mV across it. The switches are sized for omega Ron C_bank of about 0.03 rather than for a small phase, because an on switch's capacitance, about 1.75 fF per um of width, loads every core node in band 1 and costs gain and noise there ("wakiq-polyphase architecture", section 12.2). With the banks drawn, band 1 first read -0.45 dB at fast_hot, where the core without banks had read -0.34 dB, and the output stage's Rs of 856 ohm now centres the band-1 gain in the own rows' window of -0.5 to +2.0 dB ("Design notes", notes 9.3 and 9.7).
+Ron is the model bench's device run at the core's common mode, slow_cold being its highest corner. The holds' least resistance comes from an operating point of each hold alone at the five corners with 1 mV across it (scratch deck on the kit's models, not kept). The switches are sized for omega Ron C_bank of about 0.03 rather than for a small phase, because an on switch's capacitance, about 1.75 fF per um of width, loads every core node in band 1 and costs gain and noise there ("wakiq-polyphase architecture", section 12.2). With the banks drawn, band 1 first read -0.45 dB at fast_hot, where the core without banks had read -0.34 dB, and the output stage's Rs of 856 ohm now centres the band-1 gain in the own rows' window of -0.5 to +2.0 dB ("Design notes", notes 9.3 and 9.7).
 
 The band is a static control. Its change was not simulated. By the holds' resistance and the banks, an off bank's plate settles to vdd with a time constant of at least 1.4 us (stage 2 at fast_cold, 589 kohm into 2.31 pF), and a bank switched in settles through its switch in nanoseconds.
 
