@@ -391,7 +391,7 @@ The harmonics of both outputs at tt, with both ports driven in quadrature at 400
 7.5 Start-up
 ------------
 
-The bias core's current after a 100 ns supply ramp from 0 V is shown below at every corner, read as the voltage across the core resistor against its value in the bench's operating point. The start-up time of each run is taken when every watched bias node (the core, the Vbe/R loop, pbias, ntail, vg_buf and vg_pair) enters and stays within 2 % of its running value. The Vbe/R loop's kick device carries at most 0.088 % of the loop current at the operating point and at the end of every start (fast_hot), against the own row's 1 %.
+The bias core's current after a 100 ns supply ramp from 0 V is shown below at every corner, read as the voltage across the core resistor against its value in the bench's operating point. The start-up time of each run is taken when every watched bias node (the core, the Vbe/R loop, pbias, ntail, vg_buf and vg_pair) enters and stays within 2 % of its running value, pbias and vg_buf being taken as their drop from vdd. The Vbe/R loop's kick device carries at most 0.088 % of the loop current at the operating point and at the end of every start (fast_hot), against the own row's 1 %.
 
 .. figure:: datasheet_startup.png
 

@@ -241,3 +241,21 @@ The margin redesign and the power-down mode were reviewed once they had landed, 
      - moderate
      - The bench sets pd's DC value to vdd and accepts the start only when pd is at vdd, rb is under 1 mV, ng under 10 mV, pg within 10 mV of vdd and the supply current under 1 % of running. At fast_hot the core's leakage first failed the check, and MD14 and a wider MD4 now hold rb and pg ("Design notes", note 8.5). pd_current reads the settled state and the 12 us power-up's figure is printed beside it.
      - The bench's start check at every corner, and the pytest cases in tests/test_powerdown.py that fail a start with pd low and one with the core running.
+
+6. Findings on the released filter
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - "Datasheet", section 7.5 promised vg_buf within 2 % of its own value; the benches time pbias and vg_buf as their drop from vdd, about twice as wide a band at slow_cold.
+     - minor
+     - The sentence says what is timed.
+     - "Datasheet", section 7.5.
